@@ -112,21 +112,21 @@ module bunstim_seq (
     end
 
   // BINARY SEARCH
+  // Each decision picks the next tap on the edge that stores it, so the tap has its
+  // whole half tick to settle before the strobe.
   logic [2:0] search;
   logic       found_sign;
-  logic       found_half;
   logic [3:0] threshold;
 
   assign found_sign = search[2];
-  assign found_half = search[1];
 
   always_comb begin
     threshold = 4'd0;
     if (running_next)
       case (tick_next)
         7'(COMPARE):     threshold = 4'd4;
-        7'(COMPARE + 1): threshold = 4'd2 + {found_sign, 2'b00};
-        7'(COMPARE + 2): threshold = 4'd1 + {found_sign, 2'b00} + {2'b00, found_half, 1'b0};
+        7'(COMPARE + 1): threshold = 4'd2 + {comp, 2'b00};
+        7'(COMPARE + 2): threshold = 4'd1 + {found_sign, 2'b00} + {2'b00, comp, 1'b0};
         default:         threshold = 4'd0;
       endcase
   end
@@ -164,7 +164,7 @@ module bunstim_seq (
   logic       pm_cathodic;
   logic       pm_anodic;
 
-  assign code_latched = {found_sign, found_half, comp};
+  assign code_latched = {found_sign, search[1], comp};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
