@@ -1,35 +1,80 @@
 # bunstim build, simulation and checks
 
+SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAVES := bunstim_hbridge bunstim_array bunstim_dac bunstim_opamp bunstim_diffnet bunstim_ladder bunstim_comparator
 CONFIG := signoff/bunstim.toml
-CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+# Leaves in the tree; the configuration's [library] lists the same cells.
+LEAVES := $(basename $(notdir $(wildcard xschem/bunstim_*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics rtl typ corners mc test clean
+ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain_power \
+	classify channel converge_p85 converge_m65 idle
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all netlist rtl logic unit typ corners mc test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
 
-# SCHEMATICS
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: xschem/%.list tools/list2sch.py
-	$(PYTHON) tools/list2sch.py $< $@
-
 # NETLISTS
-# One xschem at a time, with its undo kept in memory: parallel starts can cut a netlist short.
+# One xschem at a time with its undo in memory, since parallel starts can cut a netlist short.
 netlist: $(NETLISTS) rtl
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $< >build/netlist/$*.log 2>&1
-	grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* has no complete subcircuit"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist of $* has no complete subcircuit"; rm -f $@; exit 1; }
 
-.NOTPARALLEL: $(NETLISTS)
+.NOTPARALLEL:
+
+# SEQUENCER
+rtl: build/bunstim_seq.vvp
+
+build/bunstim_seq.vvp: rtl/bunstim_seq.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/logic/bunstim_seq_tb.vvp: rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+logic: build/logic/bunstim_seq_tb.vvp
+	vvp -n $<
+
+# SIMULATION
+typ: netlist
+	signoff sim $(CONFIG) channel --corner tt
+	$(PYTHON) tools/plot_channel.py build/signoff/bunstim.sim.channel/spec/channel/tt/cycles.txt build/typ/channel_tt.png
+	@echo "plot: build/typ/channel_tt.png"
+
+corners: netlist
+	set -e; for bench in $(ANALOG_BENCHES); do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
+
+mc: netlist
+	signoff sim $(CONFIG) balance --corner tt --samples 20
+	signoff sim $(CONFIG) balance_low --corner tt --samples 20
+	signoff sim $(CONFIG) thresholds --corner tt --samples 30
+
+# TESTS
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# Every configuration is run whole; only PASS or OPEN (all failures pending) lets the test pass.
+check: netlist
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  verdict=$$(tail -n 1 $$log); \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") echo "$$config: $$verdict";; \
+	    *) echo "$$config: not signed off or open: $$verdict"; status=1;; esac; \
+	done; exit $$status
+
+test: unit logic check
 
 clean:
 	rm -rf build

@@ -1,0 +1,34 @@
+* whole-channel harness: supplies, reference, clock, controls and electrode
+
+* The first cathodic steering edge falls on the fifth rising clock edge after reset.
+.param t0=2.25u cycle=45u
+
+* SUPPLIES
+VHV vhv 0 {vhv}
+VDDA vdda 0 {vdd}
+VDDM vddm 0 {vdd}
+VDDD vddd 0 {vdd}
+
+* REFERENCE FROM ITS OWN RAIL
+VIRAIL irail 0 3.3
+IIREF irail iref 50u
+
+* CLOCK AND CONTROLS
+VCLK clks 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
+RCLK clks clk 200
+* RST_N pulses low before the first clock edge: the reset edge clears the sequencer,
+* and no short closes on a preset electrode.
+VRST rst_n 0 pwl(0 {vdd} 50n {vdd} 52n 0 100n 0 102n {vdd})
+VEN en 0 pwl(0 {vdd} {en_off} {vdd} {en_off+5n} 0)
+VCODE2 code2 0 {vdd*floor(code/4)}
+VCODE1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VCODE0 code0 0 {vdd*(code-2*floor(code/2))}
+VRANGE range 0 {vdd*high_range}
+
+XDUT vhv vdda vddm vddd 0 stim ret iref clk rst_n en code2 code1 code0 range
++ q2 q1 q0 spm1 spm0 spi bunstim
+
+* ELECTRODE
+Rel stim e 1k
+Cel e ret 10n
+.ic v(e)={residual} v(ret)=0
