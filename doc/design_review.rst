@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan of the channel was read against the specification by readers who had no part in it,
+and again later from the same material. They worked concrete cases by hand calculation with the
+kit's model cards and reported only faults that they could show. No requirement was eased. The
+table keeps each finding with its failing case, the fix we took and the run that covers it.
+
+States: *fixed* means the fix is in the tree and its test or run exists; *open* means the fix or
+its run is not in the tree yet, and the row or part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - DR-1
+     - Code 111, any corner: a top switch closed one tick before the anodic current lifts RET
+       about 1.4 V above VHV and dumps 0.18 to 0.31 nC through its drain junction, which an
+       integral of the sink current never sees.
+     - serious
+     - The top switch closes on the steering edge and the steering lines are delayed by a replica
+       of the level shifter. The bottom switch closes one tick early and every bridge switch
+       opens one tick after steering ends. Phase charge is taken from the electrode.
+     - ``balance`` (mismatch from the electrode voltage, peak above VHV), rows
+       ``charge_mismatch`` and ``channel``
+     - open
+   * - DR-2
+     - RST_N asserted in the gap leaves the whole cathodic 14 nC on the electrode, and EN dropped
+       after code 111 leaves the owed pulse modulation undone.
+     - serious
+     - Reset opens bridge and steering at once and closes both shorts at the next edge. EN low
+       finishes the window and its action, idles with the shorts closed and drops an owed pulse
+       modulation. The minimum reset width is 160 ticks.
+     - Sequencer testbench (reset and EN low at every tick of a cycle); the recorded channel runs
+       are not made yet
+     - fixed in logic, runs open
+   * - DR-3
+     - Tap select and comparator clock on the same edge: each decision sees the previous tap,
+       so -10 mV gives 001.
+     - serious
+     - The comparator is clocked on the falling edge, half a tick after the tap moves.
+     - Sequencer testbench (no strobe within 200 ns of a tap change, tap sequences for -65, -10,
+       +35 and +85 mV); rows ``code_m65`` to ``code_p85``
+     - fixed in logic, rows open
+   * - DR-4
+     - The tap order was not tied to the inverting subtractor, so -65 mV read as 110.
+     - moderate
+     - Threshold k sits at VCM - G V(k), the tap drives the comparator's positive input, and a
+       high decision means the residual exceeds the threshold.
+     - Sequencer testbench; rows ``code_m65`` to ``code_p85``
+     - fixed in logic, rows open
+   * - DR-5
+     - In the low range the chain's bias fell to a quarter and the op-amp missed its settling.
+     - moderate
+     - Every bias copy from the array gate line switches its ratio by four with RANGE.
+     - ``opamp_ac`` and ``thresholds`` in the low range (not run yet)
+     - open
+   * - DR-6
+     - A pole of the summing node near 1.1 to 1.4 MHz cost about 30 degrees at ss_cold.
+     - moderate
+     - MIM lead capacitors across each R2, the summing node in the op-amp's load, network
+       inputs held at VSS while disconnected.
+     - ``opamp_ac`` at every corner, row ``opamp_pm``
+     - open
+   * - DR-7
+     - The g5v0d10v5 cascode needs its gate near 1.55 V at ss_cold, above what the 1.71 V rail
+       can bias.
+     - moderate
+     - The cascode gate comes from a stack referred to VHV, fed by a copy of IREF.
+     - ``dac_high`` at ss_cold prints the bias source and cell Vds
+     - open
+   * - DR-8
+     - One maximum over three starting residuals failed by design, since +85 mV owes a pulse
+       modulation.
+     - moderate
+     - ``channel`` starts from 0 mV, and each start has its own bench.
+     - Rows ``channel``, ``converge_p85``, ``converge_m65``
+     - open
+   * - DR-9
+     - The kit gives a fully-on 5 V NMOS negative thermal noise, so a .noise run through the
+       switches reads low or nan.
+     - moderate
+     - Each 5 V switch's term is replaced by 4kT Ron, and the estimate fails on nan or a
+       negative total.
+     - The model's noise run (not built yet)
+     - open
+   * - DR-10
+     - Three starting residuals in one deck made one run too long for CI.
+     - moderate
+     - At most three cycles a run and one bench for each start. The time of one cycle at
+       ss_cold is recorded.
+     - Run times in ``build/signoff/bunstim/report.json``
+     - open
+   * - DR-11
+     - The idle figure measured a running train, and groups steered to a dump would draw 1.56 mA.
+     - moderate
+     - ``idle`` measures after EN falls and the last action ends, and prints the in-train
+       window average beside it. Groups are open outside their phase.
+     - ``idle`` (``i_idle_ua``, ``i_window_ua``)
+     - open
+   * - DR-12
+     - VHV ramping with EN high leaves about +285 mV per pulse at 3 V.
+     - moderate
+     - EN stays low until VHV is inside 4.5 to 5.5 V. The datasheet states it.
+     - A recorded ramp run (not made yet)
+     - open
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R2-1
+     - CODE written in the gap after a 111 pulse would steer the anodic phase with the new code
+       and leave about -12 nC on the electrode.
+     - serious
+     - CODE and RANGE are sampled together once a cycle, after the regulation (tick 74) or while
+       idle, and both phases and the action use that setting.
+     - Sequencer testbench (CODE and RANGE changed mid-cycle)
+     - fixed
+   * - R2-2
+     - The threshold budget left out the 3.75 mV ratiometric shift of the outer thresholds with
+       a 5% supply, so the 8 mV row is missed at ss_cold under mismatch.
+     - serious
+     - The shift and the electrode drain are systematic terms, and the random parts share
+       about 2.9 mV: larger op-amp and preamplifier input pairs, with the lead capacitors and
+       phase margin checked against them.
+     - ``thresholds`` under mismatch at every corner, ``opamp_ac``
+     - open
+   * - R2-3
+     - The model's agreement was taken after the shorting action, which shrinks a 9 mV phase
+       error below 3 mV.
+     - moderate
+     - Agreement is taken on the residual after the anodic phase, before any balancing action
+       (by 30 us). The end-of-cycle difference may be printed beside it.
+     - Row ``model_agreement`` (the model is not built yet)
+     - open
+   * - R2-4
+     - Charge mismatch was checked only at the largest pulse, where fixed errors such as 5 pC for
+       each picofarad on STIM and SNK vanish.
+     - moderate
+     - ``balance_low`` runs the low range at code 001 under mismatch, held to the same 1% by
+       the project's row ``charge_mismatch_low``.
+     - ``balance_low``, row ``charge_mismatch_low``
+     - open
+   * - R2-5
+     - A capacitance-only extraction cannot show a full-scale error from the array's source
+       rails, where 4 Ohm of unshared return costs about 5% of full scale.
+     - moderate
+     - ``fs_high`` and ``droop_high`` on the drawn array include the resistance of the source
+       rails and output straps.
+     - The array layout (not drawn yet)
+     - open
