@@ -70,7 +70,7 @@ check: netlist
 	  log=build/$$(basename $$config .toml).signoff.log; \
 	  signoff run $$config 2>&1 | tee $$log; \
 	  verdict=$$(tail -n 1 $$log); \
-	  case "$$verdict" in "SIGNOFF PASS "*|"SIGNOFF OPEN "*) echo "$$config: $$verdict";; \
+	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN "*) echo "$$config: $$verdict";; \
 	    *) echo "$$config: not signed off or open: $$verdict"; status=1;; esac; \
 	done; exit $$status
 

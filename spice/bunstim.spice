@@ -23,7 +23,6 @@ Xladder VDDM VSS CHEN T1 T2 T3 T4 T5 T6 T7 TAP bunstim_ladder
 Xcomp VDDM VSS TAP SUB CCLK CHEN IBCMP COMP bunstim_comparator
 
 * Estimated wiring between blocks, to be replaced by extraction
-CW_SUB SUB VSS 0.5p
 CW_TAP TAP VSS 50f
 CW_COMP COMP VSS 20f
 .ends
