@@ -14,7 +14,7 @@ ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist rtl logic unit typ corners mc test check clean
+.PHONY: all netlist rtl logic unit typ corners mc records test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -58,6 +58,11 @@ mc: netlist
 	signoff sim $(CONFIG) balance --corner tt --samples 20
 	signoff sim $(CONFIG) balance_low --corner tt --samples 20
 	signoff sim $(CONFIG) thresholds --corner tt --samples 30
+
+# Recorded runs: reset, EN low and the low-range classification, at every corner
+records: netlist
+	set -e; for bench in reset_hold en_drop classify_low; do for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # TESTS
 unit:

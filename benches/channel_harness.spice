@@ -17,8 +17,10 @@ IIREF irail iref 50u
 VCLK clks 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 RCLK clks clk 200
 * RST_N pulses low before the first clock edge: the reset edge clears the sequencer,
-* and no short closes on a preset electrode.
-VRST rst_n 0 pwl(0 {vdd} 50n {vdd} 52n 0 100n 0 102n {vdd})
+* and no short closes on a preset electrode. A deck may assert it again at reset_at.
+.param reset_at=1 reset_width=1u
+VRST rst_n 0 pwl(0 {vdd} 50n {vdd} 52n 0 100n 0 102n {vdd}
++ {reset_at} {vdd} {reset_at+2n} 0 {reset_at+reset_width} 0 {reset_at+reset_width+2n} {vdd})
 VEN en 0 pwl(0 {vdd} {en_off} {vdd} {en_off+5n} 0)
 VCODE2 code2 0 {vdd*floor(code/4)}
 VCODE1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}

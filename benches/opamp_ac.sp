@@ -25,7 +25,7 @@ Lel e ret 1k
 Rret ret 0 20
 
 * SUBTRACTOR, LOOP BROKEN AT THE OP-AMP OUTPUT
-Xnet vddm 0 stim ret meas inp inn fb bunstim_diffnet
+Xnet vddm 0 stim ret meas en inp inn fb bunstim_diffnet
 Xamp vddm 0 inp inn oa ib en bunstim_opamp
 Vinj fb oa dc 0 ac 1
 Iinj 0 fb dc 0 ac 0

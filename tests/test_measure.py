@@ -77,15 +77,18 @@ class Worst(unittest.TestCase):
 
 
 class Classify(unittest.TestCase):
-    def test_codes_at_either_rail(self):
-        status, figures = run("classify", "m65=" + case("classify_001.txt"),
-                              "p50=" + case("classify_110.txt"))
-        self.assertEqual(status, 0)
-        self.assertEqual(figures, {"code_m65": 1, "code_p50": 6})
+    def latched(self, name):
+        table = measure.load(case(name))
+        return measure.latched_code(table, measure.FIRST_CATHODIC + measure.LATCH_READ)
 
-    def test_bad_argument_fails(self):
-        status, _ = run("classify", case("classify_001.txt"))
-        self.assertEqual(status, 1)
+    def test_codes_at_either_rail(self):
+        self.assertEqual(self.latched("classify_001.txt"), 1)
+        self.assertEqual(self.latched("classify_110.txt"), 6)
+
+    def test_read_before_the_table_starts_fails(self):
+        table = measure.load(case("classify_001.txt"))
+        with self.assertRaises(measure.MeasureError):
+            measure.latched_code(table, -1e-6)
 
 
 class Idle(unittest.TestCase):
@@ -100,6 +103,23 @@ class Idle(unittest.TestCase):
     def test_span_outside_fails(self):
         status, _ = run("idle", case("idle_known.txt"), "--idle", "55e-6", "80e-6",
                         "--window", "27.75e-6", "47.25e-6")
+        self.assertEqual(status, 1)
+
+
+class After(unittest.TestCase):
+    # STIM dips to -0.6 V at 20 us; 2 mV left with the return side positive at 50 us.
+    def test_known_charge_and_dip(self):
+        status, figures = run("after", case("after_known.txt"), "--at", "50e-6")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["q_after_pc"], -20.0, places=3)
+        self.assertAlmostEqual(figures["stim_min_v"], -0.6, places=6)
+
+    def test_dip_before_the_start_is_left_out(self):
+        _, figures = run("after", case("after_known.txt"), "--at", "50e-6", "--since", "25e-6")
+        self.assertAlmostEqual(figures["stim_min_v"], -0.35, places=6)
+
+    def test_time_outside_fails(self):
+        status, _ = run("after", case("after_known.txt"), "--at", "60e-6")
         self.assertEqual(status, 1)
 
 

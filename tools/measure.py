@@ -101,6 +101,18 @@ def cycle_figures(table, cycles, first=FIRST_CATHODIC):
     return figures
 
 
+def settled(table, when, start):
+    """Charge left at a time, and the lowest STIM from a start time to the end."""
+    times = table["time"]
+    if start < times[0] or start >= times[-1]:
+        raise MeasureError(f"{start:g} s lies outside the table")
+    stim = np.append(column(table, "v(stim)")[times > start], at(table, "v(stim)", start))
+    return {
+        "q_after_pc": residual(table, when) * ELECTRODE_FARAD * 1e12,
+        "stim_min_v": float(stim.min()),
+    }
+
+
 def print_figures(figures):
     for name, value in figures.items():
         if isinstance(value, float) and not math.isfinite(value):
@@ -119,27 +131,23 @@ def main(argv=None):
     cycles = commands.add_parser("cycles", help="codes and charge left after each cycle")
     cycles.add_argument("table")
     cycles.add_argument("--cycles", type=int, required=True)
-    classify = commands.add_parser("classify", help="code latched in the first window of each run")
-    classify.add_argument("runs", nargs="+", metavar="NAME=TABLE")
     idle = commands.add_parser("idle", help="average supply current in two spans")
     idle.add_argument("table")
     idle.add_argument("--idle", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
     idle.add_argument("--window", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    after = commands.add_parser("after", help="charge left at a time and the lowest STIM")
+    after.add_argument("table")
+    after.add_argument("--at", type=float, required=True)
+    after.add_argument("--since", type=float, default=0.0)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.command == "cycles":
             table = load(in_run_folder(arguments.table))
             print_figures(cycle_figures(table, arguments.cycles))
-        elif arguments.command == "classify":
-            figures = {}
-            for run in arguments.runs:
-                name, separator, path = run.partition("=")
-                if not separator or not name or not path:
-                    raise MeasureError(f"{run}: expected NAME=TABLE")
-                table = load(in_run_folder(path))
-                figures[f"code_{name}"] = latched_code(table, FIRST_CATHODIC + LATCH_READ)
-            print_figures(figures)
+        elif arguments.command == "after":
+            table = load(in_run_folder(arguments.table))
+            print_figures(settled(table, arguments.at, arguments.since))
         else:
             table = load(in_run_folder(arguments.table))
             print_figures({

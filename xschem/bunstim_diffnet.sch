@@ -9,9 +9,10 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=STIM}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=RET}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=MEAS}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=INP}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=INN}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=OUT}
+C {ipin.sym} -200 200 0 0 {name=p6 lab=EN}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=INP}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=INN}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=OUT}
 T {INPUT SWITCHES} 0 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MMB_P W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=MEASB}
@@ -70,7 +71,7 @@ C {lab_pin.sym} 1200 230 0 0 {name=l35 sig_type=std_logic lab=NR2[10:0],VCM}
 C {lab_pin.sym} 1180 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {600 kOhm, the divider's 200 kOhm Thevenin completes R2} 1220 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1600 200 0 0 {name=RDH[7:0] L=101 mult=1 model=res_high_po_0p69 spiceprefix=X}
-C {lab_pin.sym} 1600 170 0 0 {name=l37 sig_type=std_logic lab=VDDM,NDH[6:0]}
+C {lab_pin.sym} 1600 170 0 0 {name=l37 sig_type=std_logic lab=VDIV,NDH[6:0]}
 C {lab_pin.sym} 1600 230 0 0 {name=l38 sig_type=std_logic lab=NDH[6:0],VCM}
 C {lab_pin.sym} 1580 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
 T {VCM divider upper 400 kOhm} 1620 240 0 0 0.2 0.2 {}
@@ -99,3 +100,21 @@ C {lab_pin.sym} 0 630 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {capa.sym} 400 600 0 0 {name=CW_INP value=20f m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l51 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 400 630 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {DIVIDER ENABLE} 0 700 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MEB_P W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 830 0 0 {name=l53 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 800 0 1 {name=l54 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 20 770 0 0 {name=l55 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 20 800 0 0 {name=l56 sig_type=std_logic lab=VDDM}
+T {minimum inverter} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MEB_N W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l57 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 380 800 0 1 {name=l58 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 420 830 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 800 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MDIV W=40 L=0.18 nf=8 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 830 0 0 {name=l61 sig_type=std_logic lab=VDIV}
+C {lab_pin.sym} 780 800 0 1 {name=l62 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 770 0 0 {name=l63 sig_type=std_logic lab=VDDM}
+C {lab_pin.sym} 820 800 0 0 {name=l64 sig_type=std_logic lab=VDDM}
+T {Placed at the top, because with a bottom switch VDDM would still feed R2R and R1R into the held input end. About 110 Ohm moves VCM by 0.02%. L = 0.18, since the 0.15 bin leaks 0.4 uA at ff_hot} 840 840 0 0 0.2 0.2 {}

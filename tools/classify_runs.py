@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+RESIDUALS = {"m65": -0.065, "m10": -0.010, "p35": 0.035, "p85": 0.085}
+
+# Same settings as signoff's own runs; the command bench runs ngspice itself.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# One deck a residual: the co-simulated sequencer cannot be restarted inside one ngspice run.
+DECK = """* bunstim classify, residual {name}
+.include {header}
+.include {netlist}
+.include {root}/spice/bunstim.spice
+.param code=0 high_range={high_range} residual={residual} en_off=1
+.include {root}/benches/channel_harness.spice
+.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["{root}/build/bunstim_seq.vvp"])
+
+.control
+save v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
+tran 20n 32.75u
+set wr_singlescale
+set wr_vecnames
+wrdata classify_{name}.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="one whole-channel run up to the latch for each preset residual")
+    parser.add_argument("--range", choices=("high", "low"), default="high")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        figures = {}
+        for name, residual in RESIDUALS.items():
+            deck = os.path.join(folder, f"classify_{name}.sp")
+            with open(deck, "w") as handle:
+                handle.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT,
+                                         high_range=int(arguments.range == "high"), residual=residual))
+            with open(os.path.join(folder, f"classify_{name}.log"), "w") as log:
+                status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                        stderr=subprocess.STDOUT).returncode
+            if status != 0:
+                raise measure.MeasureError(f"ngspice exited with {status} on {deck}")
+            with open(os.path.join(folder, f"classify_{name}.log")) as log:
+                if any(line.startswith("Error") for line in log):
+                    raise measure.MeasureError(f"ngspice reported an error on {deck}")
+            table = measure.load(os.path.join(folder, f"classify_{name}.txt"))
+            figures[f"code_{name}"] = measure.latched_code(table, measure.FIRST_CATHODIC + measure.LATCH_READ)
+        measure.print_figures(figures)
+    except (measure.MeasureError, OSError) as error:
+        print(f"classify: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
