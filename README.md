@@ -23,7 +23,7 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads (no layout is drawn yet). RESULTS_TABLE
+All figures come from the schematic with junction areas and estimated wire loads, since no layout is drawn yet. The table follows the first whole run at every corner.
 
 ## Use
 
