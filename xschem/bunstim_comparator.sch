@@ -18,11 +18,13 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDM}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDM}
+T {minimum inverter} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MENB_N W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=EN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {minimum inverter} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MEN_IB W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=BP}
 C {lab_pin.sym} 780 0 0 1 {name=l10 lab=EN}
@@ -59,14 +61,14 @@ C {lab_pin.sym} 820 270 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} 780 300 0 1 {name=l30 lab=NB}
 C {lab_pin.sym} 820 330 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l32 lab=VSS}
-T {tail unit, wide so that it stays saturated at a 0.55 V input} 840 340 0 0 0.2 0.2 {}
+T {diode, one tail unit} 840 340 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 0 500 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT[1:0] W=2 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} -20 600 0 1 {name=l34 lab=NB}
 C {lab_pin.sym} 20 630 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VSS}
-T {two units, 2.5 uA tail} 40 640 0 0 0.2 0.2 {}
+T {two units, 2.5 uA tail, stays saturated under the 0.55 V lowest tap} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M1 W=16 L=1 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l37 lab=PA}
 C {lab_pin.sym} 380 600 0 1 {name=l38 lab=INP}

@@ -21,17 +21,19 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=EN}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDDM}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDDM}
+T {minimum inverter} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MENB_N W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=EN}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
+T {minimum inverter} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MEN_P W=24 L=0.15 nf=4 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l9 lab=N[18]}
 C {lab_pin.sym} 780 0 0 1 {name=l10 lab=ENB}
 C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDDM}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDDM}
-T {about 50 Ohm, equal to the bottom switch so that the string centre stays at VDDM/2} 840 40 0 0 0.2 0.2 {}
+T {near the bottom switch in resistance, so that the string centre stays within 0.3 mV of VDDM/2} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MEN_N W=8 L=0.15 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=N[0]}
 C {lab_pin.sym} 1580 0 0 1 {name=l14 lab=EN}
