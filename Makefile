@@ -59,9 +59,9 @@ mc: netlist
 	signoff sim $(CONFIG) balance_low --corner tt --samples 20
 	signoff sim $(CONFIG) thresholds --corner tt --samples 30
 
-# Recorded runs: reset, EN low and the low-range classification, at every corner
+# Recorded runs: reset, EN low, low-range classification and VHV ramp, at every corner
 records: netlist
-	set -e; for bench in reset_hold en_drop classify_low; do for corner in $(CORNERS); do \
+	set -e; for bench in reset_hold en_drop classify_low vhv_ramp; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # TESTS

@@ -4,7 +4,9 @@
 .param t0=2.25u cycle=45u
 
 * SUPPLIES
-VHV vhv 0 {vhv}
+* A deck may ramp VHV up from zero over vhv_ramp.
+.param vhv_ramp=0
+VHV vhv 0 pwl(0 {vhv*(vhv_ramp==0)} {max(vhv_ramp,1n)} {vhv})
 VDDA vdda 0 {vdd}
 VDDM vddm 0 {vdd}
 VDDD vddd 0 {vdd}

@@ -35,6 +35,7 @@ class Cycles(unittest.TestCase):
         self.assertAlmostEqual(figures["q_left_2_pc"], -50.0, places=3)
         self.assertAlmostEqual(figures["q_left_3_pc"], 30.0, places=3)
         self.assertAlmostEqual(figures["q_left_max_pc"], 50.0, places=3)
+        self.assertAlmostEqual(figures["res_max_mv"], 5.0, places=4)
         self.assertAlmostEqual(figures["res_mv"], 3.0, places=4)
 
     def test_sign_is_stim_side_minus_return(self):

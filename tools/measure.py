@@ -97,6 +97,7 @@ def cycle_figures(table, cycles, first=FIRST_CATHODIC):
         charges.append(left * ELECTRODE_FARAD * 1e12)
         figures[f"q_left_{number}_pc"] = charges[-1]
     figures["q_left_max_pc"] = abs(worst(charges))
+    figures["res_max_mv"] = abs(worst(charges)) / (ELECTRODE_FARAD * 1e9)
     figures["res_mv"] = figures[f"res_{cycles}_mv"]
     return figures
 
