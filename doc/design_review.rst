@@ -40,9 +40,9 @@ First review
      - Reset opens bridge and steering at once and closes both shorts at the next edge. EN low
        finishes the window and its action, idles with the shorts closed and drops an owed pulse
        modulation. The minimum reset width is 160 ticks.
-     - Sequencer testbench (reset and EN low at every tick of a cycle); the recorded channel runs
-       are not made yet
-     - fixed in logic, runs open
+     - Sequencer testbench (reset and EN low at every tick of a cycle); records ``reset_hold``
+       and ``en_drop``
+     - fixed
    * - DR-3
      - Tap select and comparator clock on the same edge: each decision sees the previous tap,
        so -10 mV gives 001.
@@ -50,41 +50,42 @@ First review
      - The comparator is clocked on the falling edge, half a tick after the tap moves.
      - Sequencer testbench (no strobe within 200 ns of a tap change, tap sequences for -65, -10,
        +35 and +85 mV); rows ``code_m65`` to ``code_p85``
-     - fixed in logic, rows open
+     - fixed
    * - DR-4
      - The tap order was not tied to the inverting subtractor, so -65 mV read as 110.
      - moderate
      - Threshold k sits at VCM - G V(k), the tap drives the comparator's positive input, and a
        high decision means the residual exceeds the threshold.
      - Sequencer testbench; rows ``code_m65`` to ``code_p85``
-     - fixed in logic, rows open
+     - fixed
    * - DR-5
      - In the low range the chain's bias fell to a quarter and the op-amp missed its settling.
      - moderate
      - Every bias copy from the array gate line switches its ratio by four with RANGE.
-     - ``opamp_ac`` and ``thresholds`` in the low range (not run yet)
-     - open
+     - Record ``classify_low`` (whole channel in the low range). The chain benches bias the chain
+       from bench sinks, so the range does not reach them.
+     - fixed
    * - DR-6
      - A pole of the summing node near 1.1 to 1.4 MHz cost about 30 degrees at ss_cold.
      - moderate
      - MIM lead capacitors across each R2, the summing node in the op-amp's load, network
        inputs held at VSS while disconnected.
      - ``opamp_ac`` at every corner, row ``opamp_pm``
-     - open
+     - fixed
    * - DR-7
      - The g5v0d10v5 cascode needs its gate near 1.55 V at ss_cold, above what the 1.71 V rail
        can bias.
      - moderate
      - The cascode gate comes from a stack referred to VHV, fed by a copy of IREF.
      - ``dac_high`` at ss_cold prints the bias source and cell Vds
-     - open
+     - fixed
    * - DR-8
      - One maximum over three starting residuals failed by design, since +85 mV owes a pulse
        modulation.
      - moderate
      - ``channel`` starts from 0 mV, and each start has its own bench.
      - Rows ``channel``, ``converge_p85``, ``converge_m65``
-     - open
+     - fixed
    * - DR-9
      - The kit gives a fully-on 5 V NMOS negative thermal noise, so a .noise run through the
        switches reads low or nan.
@@ -106,13 +107,13 @@ First review
      - ``idle`` measures after EN falls and the last action ends, and prints the in-train
        window average beside it. Groups are open outside their phase.
      - ``idle`` (``i_idle_ua``, ``i_window_ua``)
-     - open
+     - fixed; the stretch figure itself is missed
    * - DR-12
      - VHV ramping with EN high leaves about +285 mV per pulse at 3 V.
      - moderate
      - EN stays low until VHV is inside 4.5 to 5.5 V. The datasheet states it.
-     - A recorded ramp run (not made yet)
-     - open
+     - Record ``vhv_ramp``
+     - fixed
 
 Second review
 -------------

@@ -80,14 +80,14 @@ C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=IBCAS}
 C {lab_pin.sym} 1180 300 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=KCAS}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=VSS}
-T {5 V cascode, IBCAS sits near VHV - 1.3 V} 1240 340 0 0 0.2 0.2 {}
+T {5 V cascode, IBCAS sits near VHV - 1.5 V} 1240 340 0 0 0.2 0.2 {}
 T {STEERING REPLICA OF THE TOP SWITCH PATH} -20 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MRIP[4:0] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l37 lab=RTB[4:0]}
 C {lab_pin.sym} -20 600 0 1 {name=l38 lab=STPM,STOR,ST2,ST1,ST0}
 C {lab_pin.sym} 20 570 0 0 {name=l39 lab=VDDA}
 C {lab_pin.sym} 20 600 0 0 {name=l40 lab=VDDA}
-T {same devices as the H-bridge top path, so the delays track} 40 640 0 0 0.2 0.2 {}
+T {same input path and shifter as the H-bridge top path, so the delays track} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MRIN[4:0] W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l41 lab=RTB[4:0]}
 C {lab_pin.sym} 380 600 0 1 {name=l42 lab=STPM,STOR,ST2,ST1,ST0}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1620 830 0 0 {name=l81 lab=RLB[4:0]}
 C {lab_pin.sym} 1580 800 0 1 {name=l82 lab=RL[4:0]}
 C {lab_pin.sym} 1620 770 0 0 {name=l83 lab=VHV}
 C {lab_pin.sym} 1620 800 0 0 {name=l84 lab=VHV}
-T {wakes with RL low, so steering starts open} 1640 840 0 0 0.2 0.2 {}
+T {slightly wider than its twin, helps the keeper at power-up} 1640 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 800 0 0 {name=MRLP2[4:0] W=1 L=1 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 830 0 0 {name=l85 lab=RL[4:0]}
 C {lab_pin.sym} 1980 800 0 1 {name=l86 lab=RLB[4:0]}
@@ -157,12 +157,18 @@ C {lab_pin.sym} 2420 830 0 0 {name=l89 lab=RGD[4:0]}
 C {lab_pin.sym} 2380 800 0 1 {name=l90 lab=RL[4:0]}
 C {lab_pin.sym} 2420 770 0 0 {name=l91 lab=VHV}
 C {lab_pin.sym} 2420 800 0 0 {name=l92 lab=VHV}
-T {top gate driver copy} 2440 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 800 0 0 {name=MRDN[4:0] W=1 L=4 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+T {faster than the top gate driver, so the current leads} 2440 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 800 0 0 {name=MRDN[4:0] W=4 L=0.5 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 770 0 0 {name=l93 lab=RGD[4:0]}
 C {lab_pin.sym} 2780 800 0 1 {name=l94 lab=RL[4:0]}
 C {lab_pin.sym} 2820 830 0 0 {name=l95 lab=VSS}
 C {lab_pin.sym} 2820 800 0 0 {name=l96 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 800 0 0 {name=MRK[4:0] W=0.42 L=20 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 770 0 0 {name=l133 lab=RL[4:0]}
+C {lab_pin.sym} 3180 800 0 1 {name=l134 lab=VHV}
+C {lab_pin.sym} 3220 830 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 3220 800 0 0 {name=l136 lab=VSS}
+T {keeper: RL low without VDDA, so steering powers up open} 3240 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=MRDUM[4:0] W=100 L=0.5 nf=10 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l97 lab=VHV}
 C {lab_pin.sym} -20 1000 0 1 {name=l98 lab=RGD[4:0]}
@@ -174,7 +180,7 @@ C {lab_pin.sym} 420 1030 0 0 {name=l101 lab=SG[4:0]}
 C {lab_pin.sym} 380 1000 0 1 {name=l102 lab=RGD[4:0]}
 C {lab_pin.sym} 420 970 0 0 {name=l103 lab=VHV}
 C {lab_pin.sym} 420 1000 0 0 {name=l104 lab=VHV}
-T {one more stage, so the current lags the top switch by a few ns} 440 1040 0 0 0.2 0.2 {}
+T {restores the polarity for the steering gates} 440 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1000 0 0 {name=MRSN[4:0] W=1 L=1 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 970 0 0 {name=l105 lab=SG[4:0]}
 C {lab_pin.sym} 780 1000 0 1 {name=l106 lab=RGD[4:0]}

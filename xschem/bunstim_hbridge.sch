@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SNK}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=VCG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=CS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {wide for about 0.25 V overdrive at 1.4 mA, inside its 0.45 V} 40 40 0 0 0.2 0.2 {}
+T {wide for about 0.3 V overdrive at 1.4 mA, inside its 0.45 V} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MPB1 W=2 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l5 lab=IBCAS}
 C {lab_pin.sym} 380 0 0 1 {name=l6 lab=IBCAS}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 1620 1130 0 0 {name=l95 lab=TLB[1:0]}
 C {lab_pin.sym} 1580 1100 0 1 {name=l96 lab=TL[1:0]}
 C {lab_pin.sym} 1620 1070 0 0 {name=l97 lab=VHV}
 C {lab_pin.sym} 1620 1100 0 0 {name=l98 lab=VHV}
-T {wider than its twin, so the shifter wakes with TL low and the switch open} 1640 1140 0 0 0.2 0.2 {}
+T {slightly wider than its twin, helps the keeper at power-up} 1640 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1100 0 0 {name=MTLP2[1:0] W=1 L=1 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 1130 0 0 {name=l99 lab=TL[1:0]}
 C {lab_pin.sym} 1980 1100 0 1 {name=l100 lab=TLB[1:0]}
@@ -171,12 +171,18 @@ C {lab_pin.sym} 2420 1130 0 0 {name=l103 lab=GT[1:0]}
 C {lab_pin.sym} 2380 1100 0 1 {name=l104 lab=TL[1:0]}
 C {lab_pin.sym} 2420 1070 0 0 {name=l105 lab=VHV}
 C {lab_pin.sym} 2420 1100 0 0 {name=l106 lab=VHV}
-T {gate driver, a few ns into the top switch} 2440 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1100 0 0 {name=MTDN[1:0] W=1 L=4 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+T {slow pull-down, so the top switch conducts a few ns after the current starts} 2440 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1100 0 0 {name=MTDN[1:0] W=0.5 L=8 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 0 {name=l107 lab=GT[1:0]}
 C {lab_pin.sym} 2780 1100 0 1 {name=l108 lab=TL[1:0]}
 C {lab_pin.sym} 2820 1130 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 2820 1100 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 1100 0 0 {name=MTK[1:0] W=0.42 L=20 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3220 1070 0 0 {name=l159 lab=TL[1:0]}
+C {lab_pin.sym} 3180 1100 0 1 {name=l160 lab=VHV}
+C {lab_pin.sym} 3220 1130 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 3220 1100 0 0 {name=l162 lab=VSS}
+T {keeper: holds TL low while VDDA is absent, so the top switch powers up open} 3240 1140 0 0 0.2 0.2 {}
 T {BOTTOM SWITCH PATH} -20 1280 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MBIP[1:0] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 0 {name=l111 lab=BB[1:0]}
@@ -216,7 +222,7 @@ C {lab_pin.sym} 2420 1430 0 0 {name=l135 lab=BLB[1:0]}
 C {lab_pin.sym} 2380 1400 0 1 {name=l136 lab=BL[1:0]}
 C {lab_pin.sym} 2420 1370 0 0 {name=l137 lab=VHV}
 C {lab_pin.sym} 2420 1400 0 0 {name=l138 lab=VHV}
-T {wakes with BLB high, so the switch is open} 2440 1440 0 0 0.2 0.2 {}
+T {slightly wider than its twin, helps the keeper at power-up} 2440 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1400 0 0 {name=MBLP2[1:0] W=1 L=1 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 1430 0 0 {name=l139 lab=BL[1:0]}
 C {lab_pin.sym} 2780 1400 0 1 {name=l140 lab=BLB[1:0]}
@@ -233,6 +239,12 @@ C {lab_pin.sym} 420 1570 0 0 {name=l147 lab=GB[1:0]}
 C {lab_pin.sym} 380 1600 0 1 {name=l148 lab=BLB[1:0]}
 C {lab_pin.sym} 420 1630 0 0 {name=l149 lab=VSS}
 C {lab_pin.sym} 420 1600 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1600 0 0 {name=MBK[1:0] W=0.42 L=20 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l163 lab=BL[1:0]}
+C {lab_pin.sym} 780 1600 0 1 {name=l164 lab=VHV}
+C {lab_pin.sym} 820 1630 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 820 1600 0 0 {name=l166 lab=VSS}
+T {keeper: BL low without VDDA, so the bottom switch powers up open} 840 1640 0 0 0.2 0.2 {}
 T {WIRE LOADS} -20 1780 0 0 0.4 0.4 {}
 C {capa.sym} 0 1900 0 0 {name=CW_STIM value=0.5p m=1}
 C {lab_pin.sym} 0 1870 0 0 {name=l151 lab=STIM}
