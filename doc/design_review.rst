@@ -29,10 +29,12 @@ First review
      - serious
      - The top switch closes on the steering edge and the steering lines are delayed by a replica
        of the level shifter. The bottom switch closes one tick early and every bridge switch
-       opens one tick after steering ends. Phase charge is taken from the electrode.
+       opens one tick after steering ends. Phase charge is taken from the electrode. As built,
+       the current leads the top switch by about 1 ns (about 1.4 pC), because a top switch only
+       0.3 ns ahead still lifted RET 0.4 to 0.5 V above VHV.
      - ``balance`` (mismatch from the electrode voltage, peak above VHV), rows
        ``charge_mismatch`` and ``channel``
-     - open
+     - fixed
    * - DR-2
      - RST_N asserted in the gap leaves the whole cathodic 14 nC on the electrode, and EN dropped
        after code 111 leaves the owed pulse modulation undone.
@@ -99,8 +101,9 @@ First review
      - moderate
      - At most three cycles a run and one bench for each start. The time of one cycle at
        ss_cold is recorded.
-     - Run times in ``build/signoff/bunstim/report.json``
-     - open
+     - Run times in ``build/signoff/bunstim/report.json``; one cycle at ss_cold takes about 50 s
+       and the whole CI run about 20 minutes on 8 cores
+     - fixed
    * - DR-11
      - The idle figure measured a running train, and groups steered to a dump would draw 1.56 mA.
      - moderate
@@ -143,7 +146,9 @@ Second review
      - The shift and the electrode drain are systematic terms, and the random parts share
        about 2.9 mV: larger op-amp and preamplifier input pairs, with the lead capacitors and
        phase margin checked against them.
-     - ``thresholds`` under mismatch at every corner, ``opamp_ac``
+     - ``thresholds`` under mismatch at tt (locked rows) and at ss_cold and ff_hot (the project's
+       rows ``thr_m75_corners`` to ``thr_p75_corners``), ``opamp_ac``. The -75 mV threshold
+       misses at ff_hot (-8.92 mV).
      - open
    * - R2-3
      - The model's agreement was taken after the shorting action, which shrinks a 9 mV phase
@@ -160,7 +165,7 @@ Second review
      - ``balance_low`` runs the low range at code 001 under mismatch, held to the same 1% by
        the project's row ``charge_mismatch_low``.
      - ``balance_low``, row ``charge_mismatch_low``
-     - open
+     - fixed
    * - R2-5
      - A capacitance-only extraction cannot show a full-scale error from the array's source
        rails, where 4 Ohm of unshared return costs about 5% of full scale.

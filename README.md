@@ -23,7 +23,47 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
 
 ## Results
 
-All figures come from the schematic with junction areas and estimated wire loads, since no layout is drawn yet. The table follows the first whole run at every corner.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, since no block is drawn yet. Unless a row says otherwise it is the worst over tt, ss_cold and ff_hot in one whole `signoff run` of this tree (`build/signoff/bunstim/spec/table.md`). The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
+
+| Row | Limit | Result | Where | State |
+|---|---|---|---|---|
+| High-range full scale, code 111, VHV 4.5 V | 1.33 to 1.47 mA | 1.362 to 1.376 mA | dac_high | met on the schematic, layout not drawn |
+| High-range droop over the phase | under 2% | 0.29% | dac_high, ff_hot | met on the schematic, layout not drawn |
+| Low-range full scale, code 111 | 332.5 to 367.5 uA | 344.1 to 360.8 uA | dac_low | met |
+| Charge mismatch, high range, code 111, 20 mismatch samples | within 1% | 0.16 to 0.20% | balance, every corner | met |
+| Charge mismatch, low range, code 001, 20 mismatch samples (own row) | within 1% | -0.38 to -0.37% | balance_low | met |
+| Threshold error, three sigma of 30 mismatch samples, at tt | 8 mV | -4.44 mV (at -75 mV) | thresholds | met, and the 5 mV stretch too |
+| Threshold error at ss_cold and ff_hot (own rows) | 8 mV | -8.92 mV (at -75 mV, ff_hot) | thresholds | missed, pending |
+| Codes for -65, -10, +35 and +85 mV | 001, 011, 101, 111 | 001, 011, 101, 111 | classify | met |
+| Largest charge left after a cycle, three pulses from 0 mV | 100 pC | 11.9 pC at tt, 13.5 pC at ff_hot | channel | met |
+| Residual after three cycles from +85 mV | within 25 mV | 2.1 mV | converge_p85, ss_cold | met |
+| Residual after three cycles from -65 mV | within 25 mV | -0.9 mV | converge_m65, tt | met |
+| Measurement-chain power while active, tt | 80 uW | 65.4 uW | chain_power | met |
+| Op-amp phase margin with its load | 60 degrees | 65.8 degrees | opamp_ac, ff_hot | met |
+| Current between pulses (stretch) | 5 uA | 10.9 to 17.8 uA | idle | missed, gates nothing |
+| Sequencer testbench failures and unknowns after reset | 0 | 0 and 0 | logic | met |
+| Model agreement, routed sequencer slack and violations | | not built | | pending |
+
+Nearly all of the current between pulses is drawn from VHV by the cascode gate stack and its mirror, which have no enable yet. The outer thresholds move 3.75 mV with a 5% supply because the string is ratiometric, which is what decides the miss at ff_hot (see `doc/notes/threshold-m75-ff-hot.md`).
+
+![Electrode current and voltage over three pulses at tt](doc/channel_tt.png)
+
+The plot is written by `make typ` (`tools/plot_channel.py` on the channel bench at tt, schematic) and copied to `doc/`. In each cycle the cathodic phase, the gap and the anodic phase are followed by the window in which RET is grounded and the residual is read, and then by the action that the code selects. From 0 mV every window latches code 100 and shorts the electrode.
+
+### Recorded runs
+
+These runs have no row. `make records` makes them at every corner; the figures here are at tt, schematic.
+
+| Run | Case | Result |
+|---|---|---|
+| reset_hold | RST_N held 80 us from the gap of a 111 pulse, EN low | -9.5 pC left 100 us after the reset, STIM down to -0.12 V while the shorts discharge 1.4 V |
+| en_drop | EN low after code 111 from +85 mV | 0.3 pC left 100 us later; the owed pulse modulation is dropped and the shorts close |
+| classify_low | the four residuals in the low range | 001, 011, 101, 111 |
+| vhv_ramp | VHV ramped from 0 to 5 V over 200 us with EN high | up to 529 mV left, which is why EN must stay low until VHV is in range |
+
+### Run times
+
+The whole CI run (build, unit tests, sequencer testbench and `signoff run`) took 20 minutes on 8 cores before the threshold rows at the extreme corners were added. One whole-channel cycle (45 us) at ss_cold takes about 50 s of one ngspice thread (`signoff sim ... channel --corner ss_cold`, three cycles in 151 s).
 
 ## Use
 
