@@ -1,7 +1,6 @@
 * whole-channel harness: supplies, reference, clock, controls and electrode
 
-* The first cathodic steering edge falls on the fifth rising clock edge after reset.
-.param t0=2.25u cycle=45u
+* The first cathodic steering edge falls on the fifth rising clock edge, at 2.25 us.
 
 * SUPPLIES
 * A deck may ramp VHV up from zero over vhv_ramp.
