@@ -102,7 +102,7 @@ First review
      - At most three cycles a run and one bench for each start. The time of one cycle at
        ss_cold is recorded.
      - Run times in ``build/signoff/bunstim/report.json``; one cycle at ss_cold takes about 50 s
-       and the whole CI run about 20 minutes on 8 cores
+       and the whole CI run 29 minutes on 8 cores
      - fixed
    * - DR-11
      - The idle figure measured a running train, and groups steered to a dump would draw 1.56 mA.

@@ -31,9 +31,9 @@ Every figure below comes from the schematic, with junction areas and estimated w
 | High-range droop over the phase | under 2% | 0.29% | dac_high, ff_hot | met on the schematic, layout not drawn |
 | Low-range full scale, code 111 | 332.5 to 367.5 uA | 344.1 to 360.8 uA | dac_low | met |
 | Charge mismatch, high range, code 111, 20 mismatch samples | within 1% | 0.16 to 0.20% | balance, every corner | met |
-| Charge mismatch, low range, code 001, 20 mismatch samples (own row) | within 1% | -0.38 to -0.37% | balance_low | met |
+| Charge mismatch, low range, code 001, 20 mismatch samples (own row) | within 1% | -0.43 to -0.32% | balance_low, every corner | met |
 | Threshold error, three sigma of 30 mismatch samples, at tt | 8 mV | -4.44 mV (at -75 mV) | thresholds | met, and the 5 mV stretch too |
-| Threshold error at ss_cold and ff_hot (own rows) | 8 mV | -8.92 mV (at -75 mV, ff_hot) | thresholds | missed, pending |
+| Threshold error at ss_cold and ff_hot, 30 mismatch samples (own rows) | 8 mV | -8.92 mV at -75 mV (ff_hot), -7.14 mV at +75 mV (ss_cold), the other five within 7 mV | thresholds | -75 mV missed, pending |
 | Codes for -65, -10, +35 and +85 mV | 001, 011, 101, 111 | 001, 011, 101, 111 | classify | met |
 | Largest charge left after a cycle, three pulses from 0 mV | 100 pC | 11.9 pC at tt, 13.5 pC at ff_hot | channel | met |
 | Residual after three cycles from +85 mV | within 25 mV | 2.1 mV | converge_p85, ss_cold | met |
@@ -63,7 +63,7 @@ These runs have no row. `make records` makes them at every corner; the figures h
 
 ### Run times
 
-The whole CI run (build, unit tests, sequencer testbench and `signoff run`) took 20 minutes on 8 cores before the threshold rows at the extreme corners were added. One whole-channel cycle (45 us) at ss_cold takes about 50 s of one ngspice thread (`signoff sim ... channel --corner ss_cold`, three cycles in 151 s).
+The whole CI run (build, unit tests, sequencer testbench and `signoff run`) took 29 minutes on 8 cores, on a clean clone of the tree that added the threshold rows at the extreme corners. One whole-channel cycle (45 us) at ss_cold takes about 50 s of one ngspice thread (`signoff sim ... channel --corner ss_cold`, three cycles in 151 s).
 
 ## Use
 
