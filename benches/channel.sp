@@ -4,12 +4,5 @@
 .include $ROOT/benches/channel_harness.spice
 .model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
 
-.control
-save v(stim) v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
-tran 20n 137.25u
-let ielectrode = (v(stim) - v(e)) / 1k
-set wr_singlescale
-set wr_vecnames
-wrdata cycles.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd) v(stim) ielectrode
-.endc
+.include $ROOT/benches/three_cycles.spice
 .end

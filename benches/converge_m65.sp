@@ -4,11 +4,5 @@
 .include $ROOT/benches/channel_harness.spice
 .model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
 
-.control
-save v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
-tran 20n 137.25u
-set wr_singlescale
-set wr_vecnames
-wrdata cycles.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
-.endc
+.include $ROOT/benches/three_cycles.spice
 .end

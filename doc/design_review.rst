@@ -144,7 +144,7 @@ Second review
        a 5% supply, so the 8 mV row is missed at ss_cold under mismatch.
      - serious
      - The shift and the electrode drain are systematic terms, and the random parts share
-       about 2.9 mV: larger op-amp and preamplifier input pairs, with the lead capacitors and
+       about 2.9 mV: larger op-amp and preamplifier input pairs, with the phase-lead capacitors and
        phase margin checked against them.
      - ``thresholds`` under mismatch at tt (locked rows) and at ss_cold and ff_hot (the project's
        rows ``thr_m75_corners`` to ``thr_p75_corners``), ``opamp_ac``. The -75 mV threshold

@@ -108,7 +108,7 @@ EN must stay low until VHV is inside 4.5 to 5.5 V, because below about 4 V the c
 | `xschem/` | the seven leaf cells, hand-written xschem schematics |
 | `spice/` | the subtractor, the sequencer's co-simulation wrapper and the top level |
 | `rtl/` | the sequencer |
-| `benches/` | ngspice testbenches, one for each bench of `signoff/bunstim.toml` |
+| `benches/` | ngspice testbenches, one for each bench of `signoff/bunstim.toml`, and the harnesses that they share |
 | `tools/` | the measurement of the whole-channel benches and the plot of `make typ` |
 | `tests/` | unit tests of the measurement, their cases and the sequencer testbench |
 | `doc/` | the design review table and notes on design failures |
