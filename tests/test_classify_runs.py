@@ -1,6 +1,7 @@
 import contextlib
 import io
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -29,6 +30,16 @@ class ClassifyRuns(unittest.TestCase):
                                   "SIGNOFF_NETLIST": os.path.join(folder, "absent_cells.spice")})
         self.assertEqual(status, 1)
         self.assertIn("classify:", errors)
+
+    def test_hang_in_every_attempt_fails(self):
+        hang = subprocess.TimeoutExpired(["ngspice"], classify_runs.RUN_LIMIT_SECONDS)
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(classify_runs.subprocess, "run", side_effect=hang) as runner:
+            status, errors = run({"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": "header.spice",
+                                  "SIGNOFF_NETLIST": "cells.spice"})
+        self.assertEqual(status, 1)
+        self.assertEqual(runner.call_count, classify_runs.ATTEMPTS)
+        self.assertIn("hung in every attempt", errors)
 
 
 if __name__ == "__main__":

@@ -45,6 +45,24 @@ def environment(name):
     return value
 
 
+# One run takes under a minute. ngspice has been seen to deadlock at the start of the
+# co-simulation (both threads waiting, no CPU), so a run that hangs is stopped and made
+# once more from the start; a second hang fails the bench.
+RUN_LIMIT_SECONDS = 600
+ATTEMPTS = 2
+
+
+def simulate(deck, log_path, folder):
+    for attempt in range(1, ATTEMPTS + 1):
+        with open(log_path, "w") as log:
+            try:
+                return subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=RUN_LIMIT_SECONDS).returncode
+            except subprocess.TimeoutExpired:
+                print(f"classify: {deck} hung in attempt {attempt} and was stopped", file=sys.stderr)
+    raise measure.MeasureError(f"ngspice hung in every attempt on {deck}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="one whole-channel run up to the latch for each preset residual")
     parser.add_argument("--range", choices=("high", "low"), default="high")
@@ -62,9 +80,7 @@ def main(argv=None):
             with open(deck, "w") as handle:
                 handle.write(DECK.format(name=name, header=header, netlist=netlist, root=ROOT,
                                          high_range=int(arguments.range == "high"), residual=residual))
-            with open(os.path.join(folder, f"classify_{name}.log"), "w") as log:
-                status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                        stderr=subprocess.STDOUT).returncode
+            status = simulate(deck, os.path.join(folder, f"classify_{name}.log"), folder)
             if status != 0:
                 raise measure.MeasureError(f"ngspice exited with {status} on {deck}")
             with open(os.path.join(folder, f"classify_{name}.log")) as log:
