@@ -31,11 +31,21 @@ build/netlist/%.spice: xschem/%.sch
 .NOTPARALLEL:
 
 # SEQUENCER
-rtl: build/bunstim_seq.vvp
+# The channel benches run the sequencer in Verilator through d_cosim, built by ngspice's own
+# vlnggen script from the scripts folder beside spinit. vlnggen reads only files named .v.
+NGSPICE_SHARE := $(abspath $(dir $(realpath $(shell command -v ngspice)))../share/ngspice)
+VLNGGEN := $(NGSPICE_SHARE)/scripts/vlnggen
 
-build/bunstim_seq.vvp: rtl/bunstim_seq.sv
-	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+rtl: build/vl/bunstim_seq_vl.so
+
+build/vl/bunstim_seq_vl.so: rtl/bunstim_seq_cosim.sv rtl/bunstim_seq.sv
+	@test -f $(VLNGGEN) || { echo "vlnggen not found in $(NGSPICE_SHARE)/scripts"; exit 1; }
+	rm -rf build/vl
+	@mkdir -p build/vl
+	cp rtl/bunstim_seq_cosim.sv build/vl/bunstim_seq_vl.v
+	cp rtl/bunstim_seq.sv build/vl/bunstim_seq.v
+	cd build/vl && ngspice -b $(VLNGGEN) +systemverilogext+v bunstim_seq_vl.v bunstim_seq.v >vlnggen.log 2>&1
+	@test -f $@ || { cat build/vl/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 build/logic/bunstim_seq_tb.vvp: rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv
 	@mkdir -p build/logic

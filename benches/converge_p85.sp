@@ -2,7 +2,7 @@
 .param code=7 high_range=1 residual=0.085 en_off=1
 .include $ROOT/spice/bunstim.spice
 .include $ROOT/benches/channel_harness.spice
-.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
+.model bunstim_seq_cosim d_cosim(simulation="$ROOT/build/vl/bunstim_seq_vl.so")
 
 .include $ROOT/benches/three_cycles.spice
 .end

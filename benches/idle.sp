@@ -2,7 +2,7 @@
 .param code=7 high_range=1 residual=0 en_off=12.25u
 .include $ROOT/spice/bunstim.spice
 .include $ROOT/benches/channel_harness.spice
-.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
+.model bunstim_seq_cosim d_cosim(simulation="$ROOT/build/vl/bunstim_seq_vl.so")
 
 .control
 save i(vhv) i(vdda) i(vddm) i(vddd)

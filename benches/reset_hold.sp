@@ -3,7 +3,7 @@
 .include $ROOT/spice/bunstim.spice
 .include $ROOT/benches/channel_harness.spice
 .param reset_at=14.25u reset_width=80u
-.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
+.model bunstim_seq_cosim d_cosim(simulation="$ROOT/build/vl/bunstim_seq_vl.so")
 
 .control
 save v(stim) v(e) v(ret)

@@ -3,7 +3,7 @@
 .include $ROOT/spice/bunstim.spice
 .include $ROOT/benches/channel_harness.spice
 .param vhv_ramp=200u
-.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/bunstim_seq.vvp"])
+.model bunstim_seq_cosim d_cosim(simulation="$ROOT/build/vl/bunstim_seq_vl.so")
 
 .control
 save v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)

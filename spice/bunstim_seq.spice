@@ -1,4 +1,4 @@
-* bunstim sequencer in Icarus through d_cosim, with kit buffers on VDDD
+* bunstim sequencer in Verilator through d_cosim, with kit buffers on VDDD
 
 .subckt bunstim_seq_io VDDD VSS CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP
 + TOPS TOPR BOTS BOTR SHS SHR ST0 ST1 ST2 STOR STPM RANGEQ CHEN MEAS

@@ -25,7 +25,7 @@ DECK = """* bunstim classify, residual {name}
 .include {root}/spice/bunstim.spice
 .param code=0 high_range={high_range} residual={residual} en_off=1
 .include {root}/benches/channel_harness.spice
-.model bunstim_seq_cosim d_cosim(simulation="ivlng" sim_args=["{root}/build/bunstim_seq.vvp"])
+.model bunstim_seq_cosim d_cosim(simulation="{root}/build/vl/bunstim_seq_vl.so")
 
 .control
 save v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)
@@ -45,22 +45,22 @@ def environment(name):
     return value
 
 
-# One run takes under a minute. ngspice has been seen to deadlock at the start of the
-# co-simulation (both threads waiting, no CPU), so a run that hangs is stopped and made
-# once more from the start; a second hang fails the bench.
-RUN_LIMIT_SECONDS = 600
-ATTEMPTS = 2
+# A co-simulation that failed to load leaves ngspice running with no logic and exiting 0.
+def check_log(path):
+    with open(path) as log:
+        for line in log:
+            if "Unable to open" in line:
+                raise measure.MeasureError(f"ngspice could not open a file in {path}: {line.strip()}")
+            if "mismatched" in line:
+                raise measure.MeasureError(f"co-simulation ports do not match in {path}: {line.strip()}")
+            if line.startswith("Error"):
+                raise measure.MeasureError(f"ngspice reported an error in {path}: {line.strip()}")
 
 
 def simulate(deck, log_path, folder):
-    for attempt in range(1, ATTEMPTS + 1):
-        with open(log_path, "w") as log:
-            try:
-                return subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
-                                      stderr=subprocess.STDOUT, timeout=RUN_LIMIT_SECONDS).returncode
-            except subprocess.TimeoutExpired:
-                print(f"classify: {deck} hung in attempt {attempt} and was stopped", file=sys.stderr)
-    raise measure.MeasureError(f"ngspice hung in every attempt on {deck}")
+    with open(log_path, "w") as log:
+        return subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
 
 
 def main(argv=None):
@@ -83,9 +83,7 @@ def main(argv=None):
             status = simulate(deck, os.path.join(folder, f"classify_{name}.log"), folder)
             if status != 0:
                 raise measure.MeasureError(f"ngspice exited with {status} on {deck}")
-            with open(os.path.join(folder, f"classify_{name}.log")) as log:
-                if any(line.startswith("Error") for line in log):
-                    raise measure.MeasureError(f"ngspice reported an error on {deck}")
+            check_log(os.path.join(folder, f"classify_{name}.log"))
             table = measure.load(os.path.join(folder, f"classify_{name}.txt"))
             figures[f"code_{name}"] = measure.latched_code(table, measure.FIRST_CATHODIC + measure.LATCH_READ)
         measure.print_figures(figures)
