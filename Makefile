@@ -14,7 +14,7 @@ ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist rtl logic unit typ corners mc records test check clean
+.PHONY: all netlist rtl layout pex logic unit typ corners mc records test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -74,12 +74,29 @@ records: netlist
 	set -e; for bench in reset_hold en_drop classify_low vhv_ramp; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
+# LAYOUT
+# Magic reads the script from a closed stdin, so a Tcl error ends the run without a GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/bunstim_array.gds
+
+build/layout/bunstim_array.gds: layout/bunstim_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/bunstim_array.log 2>&1
+	@grep '^source wiring\|^  [lwm][a-z]* ' build/layout/bunstim_array.log
+	@test -s $@ || { tail -n 20 build/layout/bunstim_array.log; echo "magic wrote no $@"; exit 1; }
+
+pex: netlist layout
+	signoff extract signoff/bunstim_array.toml
+	signoff sim $(CONFIG) dac_high --corner tt
+
 # TESTS
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Every configuration is run whole; only PASS or OPEN (all failures pending) lets the test pass.
-check: netlist
+check: netlist layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \

@@ -59,9 +59,9 @@ C {lab_pin.sym} 420 630 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 600 0 0 {name=l28 lab=VSS}
 T {unit cell, 80 uA pulse modulation} 440 640 0 0 0.2 0.2 {}
 T {DUMMY RING} -20 780 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MDUM[79:0] W=4 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MDUM[89:0] W=4 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} -20 900 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 20 930 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 20 900 0 0 {name=l32 lab=VSS}
-T {ring around a 19 by 19 core, tied off} 40 940 0 0 0.2 0.2 {}
+T {80 in the ring around the 19 by 19 core, 10 spare core places, all tied off} 40 940 0 0 0.2 0.2 {}
