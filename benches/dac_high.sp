@@ -3,7 +3,7 @@
 .include $ROOT/benches/output_harness.spice
 .include $ROOT/benches/dac_phase.spice
 
-.save v(stim) v(e) v(ret) v(vhv) v(d2) v(cs) v(xbr.snk) v(xbr.vcg)
+.save v(stim) v(e) v(ret) v(vhv) v(d2) v(cs) v(xbr.snk) v(vcg) v(dref)
 
 .control
 tran 2n 14u
@@ -11,7 +11,8 @@ let vr = v(e) - v(stim)
 meas tran v_fs avg vr from=3u to=11.5u
 meas tran v_1u find vr at=3u
 meas tran v_95u find vr at=11.5u
-meas tran v_vcg find v(xbr.vcg) at=11.9u
+meas tran v_vcg find v(vcg) at=11.9u
+meas tran v_ref find v(dref) at=11.9u
 meas tran v_vhv find v(vhv) at=11.9u
 meas tran v_cell find v(d2) at=11.9u
 meas tran v_cs find v(cs) at=11.9u
@@ -24,6 +25,7 @@ echo "i_fs_ma = $&i_fs"
 echo "droop_pct = $&droop"
 echo "vds_casbias_v = $&vds_bias"
 echo "vds_cell_v = $&v_cell"
+echo "vds_ref_v = $&v_ref"
 echo "vds_cascode_v = $&vds_cascode"
 echo "v_casgate_v = $&v_vcg"
 .endc

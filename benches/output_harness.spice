@@ -25,8 +25,8 @@ XB_SHS p_shs 0 0 vddd vddd shs sky130_fd_sc_hd__buf_2
 XB_SHR p_shr 0 0 vddd vddd shr sky130_fd_sc_hd__buf_2
 
 * OUTPUT STAGE, DAC AND ARRAY
-XBR vhv vdda 0 stim ret cs ibcas tops topr bots botr shs shr bunstim_hbridge
-XDAC vhv vdda 0 iref range st0 st1 st2 stor stpm g dref drl d0 d1 d2 dor dpm cs ibcas ibop ibcmp bunstim_dac
+XBR vhv vdda 0 stim ret cs ibcas tops topr bots botr shs shr vcg bunstim_hbridge
+XDAC vhv vdda 0 iref range st0 st1 st2 stor stpm g dref drl d0 d1 d2 dor dpm cs ibcas ibop ibcmp vcg bunstim_dac
 XARR 0 g dref drl d0 d1 d2 dor dpm bunstim_array
 
 * CHAIN BIAS PINS

@@ -13,9 +13,9 @@ Xseq VDDD VSS CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP
 
 * DAC, ARRAY AND OUTPUT STAGE
 Xdac VHV VDDA VSS IREF RANGEQ ST0 ST1 ST2 STOR STPM G DREF DRL D0 D1 D2 DOR DPM CS
-+ IBCAS IBOP IBCMP bunstim_dac
++ IBCAS IBOP IBCMP VCG bunstim_dac
 Xarray VSS G DREF DRL D0 D1 D2 DOR DPM bunstim_array
-Xbridge VHV VDDA VSS STIM RET CS IBCAS TOPS TOPR BOTS BOTR SHS SHR bunstim_hbridge
+Xbridge VHV VDDA VSS STIM RET CS IBCAS TOPS TOPR BOTS BOTR SHS SHR VCG bunstim_hbridge
 
 * MEASUREMENT CHAIN
 Xsub VDDM VSS STIM RET MEAS CHEN IBOP SUB bunstim_subtractor

@@ -26,6 +26,7 @@ C {iopin.sym} -400 720 0 0 {name=p19 lab=CS}
 C {iopin.sym} -400 760 0 0 {name=p20 lab=IBCAS}
 C {iopin.sym} -400 800 0 0 {name=p21 lab=IBOP}
 C {iopin.sym} -400 840 0 0 {name=p22 lab=IBCMP}
+C {iopin.sym} -400 880 0 0 {name=p23 lab=VCG}
 T {REFERENCE AND RANGE} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRGP W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=RB}
@@ -45,17 +46,29 @@ C {lab_pin.sym} 820 30 0 0 {name=l11 lab=G}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 T {always on, joins the gate line to the diode node, no DC current} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MJREF W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=IREF}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=RY}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 lab=VDDA}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=DREF}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
 T {always on, a third of MJRL so both reference groups drop the same} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MJRL W=6 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=IREF}
+C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=RY}
 C {lab_pin.sym} 1580 0 0 1 {name=l18 lab=RB}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=DRL}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
 T {range switch, a few mV at 37.5 uA} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MRC W=16 L=0.5 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l137 lab=IREF}
+C {lab_pin.sym} 1980 0 0 1 {name=l138 lab=VCG}
+C {lab_pin.sym} 2020 30 0 0 {name=l139 lab=RX}
+C {lab_pin.sym} 2020 0 0 0 {name=l140 lab=VSS}
+T {replica of the shared cascode on its own gate, so the reference drains sit near CS as the outputs do. A quarter of the cascode's density, because at ff_hot CS lies above the gate line and a scaled copy would leave saturation.} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 0 0 0 {name=MRS W=3 L=0.5 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l141 lab=RX}
+C {lab_pin.sym} 2380 0 0 1 {name=l142 lab=VHV}
+C {lab_pin.sym} 2420 30 0 0 {name=l143 lab=RY}
+C {lab_pin.sym} 2420 0 0 0 {name=l144 lab=VSS}
+T {replica steering switch, always on at the steering gates' VHV level, near MSW2's density} 2440 40 0 0 0.2 0.2 {}
 T {BIAS COPIES} -20 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCPA[2:0] W=4 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=KCAS,IBOP,IBCMP}

@@ -17,6 +17,7 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=BOTS}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=BOTR}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=SHS}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=SHR}
+C {iopin.sym} -400 520 0 0 {name=p14 lab=VCG}
 T {SHARED CASCODE} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MCAS W=120 L=0.5 nf=12 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SNK}
