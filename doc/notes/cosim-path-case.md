@@ -6,3 +6,4 @@ The fix has two parts:
 - The sequencer now runs as a Verilator model named by `simulation="$ROOT/build/vl/bunstim_seq_vl.so"`. ngspice keeps the case of that path, and the same model is used by every whole-channel bench.
 - classify fails on a log line containing "Unable to open", on any mismatched count warning and on a line starting with "Error". Hand-written logs of each kind are in the unit tests.
 
+We checked the fix on a fresh clone in a temporary folder named with capitals, with an empty home folder. `make netlist` built the Verilator model from source. classify at tt (schematic, no mismatch) latched 001, 011, 101 and 111, and channel at tt (schematic, three cycles) left at most 11.948 pC, the same figure as with Icarus before the change.
