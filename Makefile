@@ -14,7 +14,7 @@ ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist rtl layout pex logic unit typ corners mc records test check clean
+.PHONY: all netlist rtl layout pex layout_plot logic unit typ corners mc records test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -90,6 +90,10 @@ build/layout/bunstim_array.gds: layout/bunstim_array.tcl
 pex: netlist layout
 	signoff extract signoff/bunstim_array.toml
 	signoff sim $(CONFIG) dac_high --corner tt
+
+# The picture is committed beside the README.
+layout_plot: layout
+	$(PYTHON) tools/plot_layout.py build/layout/bunstim_array.gds doc/bunstim_array.png
 
 # TESTS
 unit:
