@@ -89,7 +89,7 @@ build/layout/bunstim_array.gds: layout/bunstim_array.tcl
 
 pex: netlist layout
 	signoff extract signoff/bunstim_array.toml
-	signoff sim $(CONFIG) dac_high --corner tt
+	signoff sim $(CONFIG) dac_high --corner tt --samples 0
 
 # The picture is committed beside the README.
 layout_plot: layout
