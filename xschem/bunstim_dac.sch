@@ -234,6 +234,3 @@ T {WIRE LOADS} -20 1480 0 0 0.4 0.4 {}
 C {capa.sym} 0 1600 0 0 {name=CW_CS value=0.3p m=1}
 C {lab_pin.sym} 0 1570 0 0 {name=l129 lab=CS}
 C {lab_pin.sym} 0 1630 0 0 {name=l130 lab=VSS}
-C {capa.sym} 400 1600 0 0 {name=CW_G value=0.5p m=1}
-C {lab_pin.sym} 400 1570 0 0 {name=l131 lab=G}
-C {lab_pin.sym} 400 1630 0 0 {name=l132 lab=VSS}
