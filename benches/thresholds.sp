@@ -7,18 +7,30 @@ VDDM vddm 0 {vdd}
 VDDD vddd 0 {vdd}
 
 * CONTROLS
-* Each tap gets nine 1.5 us slots. The comparator is strobed in every slot, and the
-* decisions of slots 1 to 8 drive the search.
-VEN pen 0 PWL(0 0 200n 0 201n {vdd})
-VMEAS pmeas 0 PWL(0 0 1u 0 1.001u {vdd})
-VT1 pt1 0 PWL(0 0 3u 0 3.001u {vdd} 16.5u {vdd} 16.501u 0)
-VT2 pt2 0 PWL(0 0 16.5u 0 16.501u {vdd} 30u {vdd} 30.001u 0)
-VT3 pt3 0 PWL(0 0 30u 0 30.001u {vdd} 43.5u {vdd} 43.501u 0)
-VT4 pt4 0 PWL(0 0 43.5u 0 43.501u {vdd} 57u {vdd} 57.001u 0)
-VT5 pt5 0 PWL(0 0 57u 0 57.001u {vdd} 70.5u {vdd} 70.501u 0)
-VT6 pt6 0 PWL(0 0 70.5u 0 70.501u {vdd} 84u {vdd} 84.001u 0)
-VT7 pt7 0 PWL(0 0 84u 0 84.001u {vdd} 97.5u {vdd} 97.501u 0)
-VCLK pclk 0 PULSE(0 {vdd} 4.1u 1n 1n 250n 1.5u)
+* Every bisection step is one window of the channel, repeated every 8 us from 1 us.
+* Window times count from CHEN (tick 48): MEAS at 2 us, tap selects at 4.5, 5.0 and
+* 5.5 us, strobes 250 ns after each, everything off at 6 us. The chain stays off for
+* the last 2 us of each period.
+VEN pen 0 PWL(0 0 1u 0 1.001u {vdd} 7u {vdd} 7.001u 0 9u 0 r=1u)
+VMEAS pmeas 0 PWL(0 0 1u 0 3u 0 3.001u {vdd} 7u {vdd} 7.001u 0 9u 0 r=1u)
+VCLK pclk 0 PWL(0 0 1u 0 5.75u 0 5.751u {vdd} 6u {vdd} 6.001u 0 6.25u 0 6.251u {vdd}
++ 6.5u {vdd} 6.501u 0 6.75u 0 6.751u {vdd} 7u {vdd} 7.001u 0 9u 0 r=1u)
+VSLOT1 slot1 0 PWL(0 0 1u 0 5.5u 0 5.501u {vdd} 6u {vdd} 6.001u 0 9u 0 r=1u)
+VSLOT2 slot2 0 PWL(0 0 1u 0 6u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0 9u 0 r=1u)
+VSLOT3 slot3 0 PWL(0 0 1u 0 6.5u 0 6.501u {vdd} 7u {vdd} 7.001u 0 9u 0 r=1u)
+
+* TAP SEQUENCES
+* The eight windows of threshold k run from 1 us + 64 us (k - 1). Each window takes
+* the taps of the binary search for a residual near threshold k: T4 first, T2 or T6
+* second, an odd tap third. Threshold k is read at the strobe where the search reads
+* it, and the taps after that strobe follow one of the two possible paths.
+BT1 pt1 0 V = time < 65u ? v(slot3) : 0
+BT2 pt2 0 V = time < 193u ? v(slot2) : 0
+BT3 pt3 0 V = time > 65u && time < 193u ? v(slot3) : 0
+BT4 pt4 0 V = v(slot1)
+BT5 pt5 0 V = time > 193u && time < 385u ? v(slot3) : 0
+BT6 pt6 0 V = time > 193u ? v(slot2) : 0
+BT7 pt7 0 V = time > 385u ? v(slot3) : 0
 XBEN pen 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 XBMEAS pmeas 0 0 vddd vddd meas sky130_fd_sc_hd__buf_2
 XBT1 pt1 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_2
@@ -38,11 +50,12 @@ XMOP ibop nref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
 XMCMP ibcmp nref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
 
 * ELECTRODE
-* VRES sets the residual in series with the 10 nF, which starts empty. MEAS stays
-* high for the whole search, so the subtractor drains the 10 nF by about 9 mV.
-* VRES is preset against that drift and the search reads V(E) - V(RET) at every
-* strobe. The 1 kOhm drop is in the figures, but the 0.4 mV drift of a real window
-* is not.
+* VRES sets the residual in series with the 10 nF. It is changed only between windows,
+* with MEAS low, and the residual of a step is read just before MEAS rises, so the
+* drift of the electrode and its 1 kOhm drop during the window are in the figures.
+* Left out: noise, which the transient does not make (its estimate comes from .noise),
+* the RET short switch, stood for by the 20 Ohm, and the DAC's bias copies, stood for
+* by the bench mirror. The chain is off for 2 us between windows, not 39 us.
 RSTIM stim e 1k
 VRES e ec dc -75m
 CEL ec ret 10n
@@ -57,46 +70,63 @@ XCMP vddm 0 tap sub clk en ibcmp out bunstim_comparator
 .control
 save v(out) v(e) v(ec) v(ret)
 let nominal = (vector(7) - 3) * 25m
+compose strobe values 3 2 3 1 3 2 3
 let errors = vector(7)
-let start = 3u
-let slot = 1.5u
+let first = 1u
+let period = 8u
 let span = 20m
 let running = 0
+let window = 0
 let k = 0
 
-* BISECTION PER TAP
-* A decision bounds the search at the residual actually present, so the drift of
-* the electrode between strobes costs no resolution.
+* BISECTION PER THRESHOLD
 repeat 7
   let lo = nominal[k] - span
   let hi = nominal[k] + span
   let m = 1
   repeat 8
-    let pause = start + (9 * k + m) * slot + 1.4u
+    let start = first + window * period
+
+    * residual at rest, just before MEAS
+    let pause = start + 1.9u
     delete all
     stop when time > $&pause
     if running = 0
-      tran 2n 98u
+      tran 5n 450u 0 20n
       let running = 1
     else
       resume
     end
     let last = length(time) - 1
     let residual = v(e)[last] - v(ret)[last]
+
+    * decision 200 ns after the strobe that reads threshold k
+    let pause = start + 4.95u + (strobe[k] - 1) * 0.5u
+    delete all
+    stop when time > $&pause
+    resume
+    let last = length(time) - 1
     if v(out)[last] > 0.9
       let hi = residual
     else
       let lo = residual
     end
 
+    * next residual, set while MEAS is low
+    let pause = start + 6.5u
+    delete all
+    stop when time > $&pause
+    resume
     let target = (lo + hi) / 2
     if m = 8
       if k < 6
         let target = nominal[k + 1]
       end
     end
+    let last = length(time) - 1
     let preset = target - (v(ec)[last] - v(ret)[last])
     alter vres dc = $&preset
+    let window = window + 1
     let m = m + 1
   end
   let errors[k] = ((lo + hi) / 2 - nominal[k]) * 1000
