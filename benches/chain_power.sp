@@ -40,8 +40,8 @@ RRET ret 0 20
 
 * CHAIN
 XSUB vddm 0 stim ret meas en ibop sub bunstim_subtractor
-XLAD vddm 0 en 0 0 0 t4 t5 t6 0 tap bunstim_ladder
-XCMP vddm 0 tap sub clk en ibcmp out bunstim_comparator
+XLAD vddm 0 en 0 0 0 t4 t5 t6 0 tap mid bunstim_ladder
+XCMP vddm 0 tap sub mid clk en meas ibcmp out bunstim_comparator
 
 .control
 save v(vddm) i(vddm) v(out)

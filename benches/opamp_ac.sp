@@ -31,9 +31,10 @@ Vinj fb oa dc 0 ac 1
 Iinj 0 fb dc 0 ac 0
 
 * OUTPUT LOAD
-* The comparator waits in reset with the middle tap on its other input.
+* The comparator waits in reset with the middle tap on its other input and on its
+* centre input. MEAS is high, so its coupling capacitors float as in the window.
 Vtap tap 0 {vdd/2}
-Xcmp vddm 0 tap fb clk en ibc cmpout bunstim_comparator
+Xcmp vddm 0 tap fb tap clk en meas ibc cmpout bunstim_comparator
 CW_OUT fb 0 0.5p
 
 .control

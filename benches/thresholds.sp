@@ -64,8 +64,8 @@ RRET ret 0 20
 
 * CHAIN
 XSUB vddm 0 stim ret meas en ibop sub bunstim_subtractor
-XLAD vddm 0 en t1 t2 t3 t4 t5 t6 t7 tap bunstim_ladder
-XCMP vddm 0 tap sub clk en ibcmp out bunstim_comparator
+XLAD vddm 0 en t1 t2 t3 t4 t5 t6 t7 tap mid bunstim_ladder
+XCMP vddm 0 tap sub mid clk en meas ibcmp out bunstim_comparator
 
 .control
 save v(out) v(e) v(ec) v(ret)

@@ -19,10 +19,11 @@ Xbridge VHV VDDA VSS STIM RET CS IBCAS TOPS TOPR BOTS BOTR SHS SHR VCG bunstim_h
 
 * MEASUREMENT CHAIN
 Xsub VDDM VSS STIM RET MEAS CHEN IBOP SUB bunstim_subtractor
-Xladder VDDM VSS CHEN T1 T2 T3 T4 T5 T6 T7 TAP bunstim_ladder
-Xcomp VDDM VSS TAP SUB CCLK CHEN IBCMP COMP bunstim_comparator
+Xladder VDDM VSS CHEN T1 T2 T3 T4 T5 T6 T7 TAP MID bunstim_ladder
+Xcomp VDDM VSS TAP SUB MID CCLK CHEN MEAS IBCMP COMP bunstim_comparator
 
 * Estimated wiring between blocks, to be replaced by extraction
 CW_TAP TAP VSS 50f
+CW_MID MID VSS 20f
 CW_COMP COMP VSS 20f
 .ends

@@ -8,8 +8,10 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDDM}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=INP}
 C {ipin.sym} -200 120 0 0 {name=p4 lab=INN}
+C {ipin.sym} -200 140 0 0 {name=p9 lab=MID}
 C {ipin.sym} -200 160 0 0 {name=p5 lab=CLK}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=EN}
+C {ipin.sym} -200 220 0 0 {name=p10 lab=MEAS}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=IB}
 C {opin.sym} -200 280 0 0 {name=p8 lab=OUT}
 T {ENABLE} 0 -100 0 0 0.4 0.4 {}
@@ -69,15 +71,15 @@ C {lab_pin.sym} -20 600 0 1 {name=l34 lab=NB}
 C {lab_pin.sym} 20 630 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VSS}
 T {two units, 2.5 uA tail, stays saturated under the 0.55 V lowest tap} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M1 W=16 L=1 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M1 W=32 L=2 nf=4 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l37 lab=PA}
-C {lab_pin.sym} 380 600 0 1 {name=l38 lab=INP}
+C {lab_pin.sym} 380 600 0 1 {name=l38 lab=XP}
 C {lab_pin.sym} 420 630 0 0 {name=l39 lab=TAIL}
 C {lab_pin.sym} 420 600 0 0 {name=l40 lab=VSS}
-T {LVT in weak inversion for the 0.55 V lowest tap, 16 um2 for offset} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M2 W=16 L=1 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
+T {LVT in weak inversion for the 0.55 V lowest tap. 64 um2, because its offset is the largest term that the offset store leaves} 440 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 600 0 0 {name=M2 W=32 L=2 nf=4 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l41 lab=PB}
-C {lab_pin.sym} 780 600 0 1 {name=l42 lab=INN}
+C {lab_pin.sym} 780 600 0 1 {name=l42 lab=XN}
 C {lab_pin.sym} 820 630 0 0 {name=l43 lab=TAIL}
 C {lab_pin.sym} 820 600 0 0 {name=l44 lab=VSS}
 T {matched to M1} 840 640 0 0 0.2 0.2 {}
@@ -231,3 +233,61 @@ C {lab_pin.sym} 400 2330 0 0 {name=l138 lab=VSS}
 C {capa.sym} 800 2300 0 0 {name=CW_OUT value=10f m=1}
 C {lab_pin.sym} 800 2270 0 0 {name=l139 lab=OUT}
 C {lab_pin.sym} 800 2330 0 0 {name=l140 lab=VSS}
+T {OFFSET STORE} 0 2500 0 0 0.4 0.4 {}
+T {With CHEN high and MEAS low the subtractor inputs are held at VSS, so SUB carries the chain's own offset. Both coupling capacitors are referred to the string centre then and float once MEAS rises, so each threshold is set by tap minus centre alone.} 0 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MSTP1 W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2730 0 0 {name=l200 lab=NST}
+C {lab_pin.sym} -20 2700 0 1 {name=l201 lab=MEAS}
+C {lab_pin.sym} 20 2670 0 0 {name=l202 lab=VDDM}
+C {lab_pin.sym} 20 2700 0 0 {name=l203 lab=VDDM}
+T {NOR of MEAS and not EN, series pair twice the width} 40 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MSTP2 W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2730 0 0 {name=l204 lab=STORE}
+C {lab_pin.sym} 380 2700 0 1 {name=l205 lab=ENB}
+C {lab_pin.sym} 420 2670 0 0 {name=l206 lab=NST}
+C {lab_pin.sym} 420 2700 0 0 {name=l207 lab=VDDM}
+T {NOR gate} 440 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MSTN1 W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 0 {name=l208 lab=STORE}
+C {lab_pin.sym} 780 2700 0 1 {name=l209 lab=MEAS}
+C {lab_pin.sym} 820 2730 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 820 2700 0 0 {name=l211 lab=VSS}
+T {one gate from MEAS, so the store opens before the diffnet's delayed input switches close} 840 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2700 0 0 {name=MSTN2 W=0.5 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2670 0 0 {name=l212 lab=STORE}
+C {lab_pin.sym} 1180 2700 0 1 {name=l213 lab=ENB}
+C {lab_pin.sym} 1220 2730 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 1220 2700 0 0 {name=l215 lab=VSS}
+T {NOR gate} 1240 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3000 0 0 {name=MZP W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l216 lab=XP}
+C {lab_pin.sym} -20 3000 0 1 {name=l217 lab=STORE}
+C {lab_pin.sym} 20 3030 0 0 {name=l218 lab=MID}
+C {lab_pin.sym} 20 3000 0 0 {name=l219 lab=VSS}
+T {LVT for overdrive at the 0.86 V centre at ss_cold. Matched to MZN, so their charge injection is common mode} 40 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 3000 0 0 {name=MZN W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 0 {name=l220 lab=XN}
+C {lab_pin.sym} 380 3000 0 1 {name=l221 lab=STORE}
+C {lab_pin.sym} 420 3030 0 0 {name=l222 lab=MID}
+C {lab_pin.sym} 420 3000 0 0 {name=l223 lab=VSS}
+T {matched to MZP} 440 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 3000 0 0 {name=MZT W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l224 lab=INP}
+C {lab_pin.sym} 780 3000 0 1 {name=l225 lab=STORE}
+C {lab_pin.sym} 820 3030 0 0 {name=l226 lab=MID}
+C {lab_pin.sym} 820 3000 0 0 {name=l227 lab=VSS}
+T {holds TAP at the centre while no tap is selected} 840 3040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3300 0 0 {name=CSP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 0 {name=l228 lab=XP}
+C {lab_pin.sym} 0 3330 0 0 {name=l229 lab=INP}
+T {1 pF, several times the preamplifier input. CSN forms the same attenuation on the other side, so it does not move the thresholds} 20 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3300 0 0 {name=CSN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3270 0 0 {name=l230 lab=XN}
+C {lab_pin.sym} 400 3330 0 0 {name=l231 lab=INN}
+T {matches CSP. Bottom plate on the driven side} 420 3340 0 0 0.2 0.2 {}
+C {capa.sym} 800 3300 0 0 {name=CW_XP value=5f m=1}
+C {lab_pin.sym} 800 3270 0 0 {name=l232 lab=XP}
+C {lab_pin.sym} 800 3330 0 0 {name=l233 lab=VSS}
+C {capa.sym} 1200 3300 0 0 {name=CW_XN value=5f m=1}
+C {lab_pin.sym} 1200 3270 0 0 {name=l234 lab=XN}
+C {lab_pin.sym} 1200 3330 0 0 {name=l235 lab=VSS}

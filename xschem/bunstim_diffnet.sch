@@ -27,13 +27,13 @@ C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 0 0 0 {name=MSS W=20 L=0.5 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=STIM}
-C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=MEAS}
+C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=MEASD}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=ES}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {5 V drain for STIM at VHV, Ron near 0.1% of R1. Two 10 um fingers, because 5 um fingers hit a kit bin with negative pclm in transient} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MSR W=20 L=0.5 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=RET}
-C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=MEAS}
+C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=MEASD}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=ER}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {matches MSS} 1240 40 0 0 0.2 0.2 {}
@@ -118,3 +118,16 @@ C {lab_pin.sym} 780 800 0 1 {name=l62 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 820 770 0 0 {name=l63 sig_type=std_logic lab=VDDM}
 C {lab_pin.sym} 820 800 0 0 {name=l64 sig_type=std_logic lab=VDDM}
 T {Placed at the top, because with a bottom switch VDDM would still feed R2R and R1R into the held input end. About 110 Ohm moves VCM by 0.02%. L = 0.18, since the 0.15 bin leaks 0.4 uA at ff_hot} 840 840 0 0 0.2 0.2 {}
+T {INPUT SWITCH DELAY} 0 1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MMD_P W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 0 {name=l200 lab=MEASD}
+C {lab_pin.sym} -20 1100 0 1 {name=l201 lab=MEASB}
+C {lab_pin.sym} 20 1070 0 0 {name=l202 lab=VDDM}
+C {lab_pin.sym} 20 1100 0 0 {name=l203 lab=VDDM}
+T {Second inverter, so the input switches close after the hold switches and the comparator's offset store have opened} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1100 0 0 {name=MMD_N W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 0 {name=l204 lab=MEASD}
+C {lab_pin.sym} 380 1100 0 1 {name=l205 lab=MEASB}
+C {lab_pin.sym} 420 1130 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 420 1100 0 0 {name=l207 lab=VSS}
+T {second inverter} 440 1140 0 0 0.2 0.2 {}

@@ -15,6 +15,7 @@ C {ipin.sym} -200 280 0 0 {name=p8 lab=T5}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=T6}
 C {ipin.sym} -200 360 0 0 {name=p10 lab=T7}
 C {opin.sym} -200 400 0 0 {name=p11 lab=TAP}
+C {opin.sym} -200 440 0 0 {name=p12 lab=MID}
 T {ENABLE} 0 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MENB_P W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ENB}
@@ -42,8 +43,8 @@ C {lab_pin.sym} 1620 0 0 0 {name=l16 lab=VSS}
 T {about 50 Ohm, a 0.5 mV drop at 10 uA} 1640 40 0 0 0.2 0.2 {}
 T {STRING} 0 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 0 300 0 0 {name=RS[17:0] L=20.1 mult=1 model=res_high_po_0p69 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l17 lab=N[18:1]}
-C {lab_pin.sym} 0 330 0 0 {name=l18 lab=N[17:0]}
+C {lab_pin.sym} 0 270 0 0 {name=l17 lab=N[18:10],MID,N[8:1]}
+C {lab_pin.sym} 0 330 0 0 {name=l18 lab=N[17:10],MID,N[8:0]}
 C {lab_pin.sym} -20 300 0 1 {name=l19 lab=VSS}
 T {10 kOhm units, 180 kOhm in all for 10 uA} 40 340 0 0 0.2 0.2 {}
 T {TAP SELECT} 0 500 0 0 0.4 0.4 {}
@@ -51,13 +52,13 @@ T {T1 takes the top tap (threshold -75 mV) because the subtractor inverts} 0 540
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS_N[7:1] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l20 lab=TAP}
 C {lab_pin.sym} -20 700 0 1 {name=l21 lab=T7,T6,T5,T4,T3,T2,T1}
-C {lab_pin.sym} 20 730 0 0 {name=l22 lab=N[6:12]}
+C {lab_pin.sym} 20 730 0 0 {name=l22 lab=N[6:8],MID,N[10:12]}
 C {lab_pin.sym} 20 700 0 0 {name=l23 lab=VSS}
 T {minimum size, carries the lower taps} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MS_P[7:1] W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 730 0 0 {name=l24 lab=TAP}
 C {lab_pin.sym} 780 700 0 1 {name=l25 lab=TB[7:1]}
-C {lab_pin.sym} 820 670 0 0 {name=l26 lab=N[6:12]}
+C {lab_pin.sym} 820 670 0 0 {name=l26 lab=N[6:8],MID,N[10:12]}
 C {lab_pin.sym} 820 700 0 0 {name=l27 lab=VDDM}
 T {twice the NMOS width, carries the upper taps} 840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MI_P[7:1] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
