@@ -172,7 +172,7 @@ C {lab_pin.sym} 2420 1130 0 0 {name=l103 lab=GT[1:0]}
 C {lab_pin.sym} 2380 1100 0 1 {name=l104 lab=TL[1:0]}
 C {lab_pin.sym} 2420 1070 0 0 {name=l105 lab=VHV}
 C {lab_pin.sym} 2420 1100 0 0 {name=l106 lab=VHV}
-T {slow pull-down, so the top switch conducts a few ns after the current starts} 2440 1140 0 0 0.2 0.2 {}
+T {slow pull-down, so the top switch conducts a few ns after the current starts} 2840 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1100 0 0 {name=MTDN[1:0] W=0.5 L=8 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 1070 0 0 {name=l107 lab=GT[1:0]}
 C {lab_pin.sym} 2780 1100 0 1 {name=l108 lab=TL[1:0]}
