@@ -14,7 +14,7 @@ ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist rtl layout pex layout_plot logic unit typ corners mc records test check clean
+.PHONY: all netlist rtl layout pex layout_plot logic unit typ corners mc crossings records test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -68,6 +68,16 @@ mc: netlist
 	signoff sim $(CONFIG) balance --corner tt --samples 20
 	signoff sim $(CONFIG) balance_low --corner tt --samples 20
 	signoff sim $(CONFIG) thresholds --corner tt --samples 30
+	signoff sim $(CONFIG) dac_high --corner tt --samples 20
+
+# Each block's shortest bench once at the crossings of the specification's ranges
+CROSSINGS_CONFIG := signoff/crossings/bunstim_crossings.toml
+CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_BENCHES := dac_high dac_low balance opamp_ac chain_power thresholds classify
+
+crossings: netlist layout
+	set -e; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0; done
 
 # Recorded runs: reset, EN low, low-range classification and VHV ramp, at every corner
 records: netlist
