@@ -1,7 +1,30 @@
 # Outer threshold at ff_hot
 
-The first whole thresholds run under mismatch (30 samples a corner, schematic) met six taps at every corner, but the -75 mV threshold at ff_hot reached -8.92 mV at three sigma against the 8 mV limit. The +75 mV threshold at ss_cold reached -7.14 mV.
+The -75 mV threshold at ff_hot is the hardest threshold of the chain. At VDDM = 1.89 V the ratiometric string moves it by -3.75 mV, and in a real window the current that the difference network draws through STIM adds its drop across the electrode's 1 kOhm and the drift of the 10 nF before the strobe. With the offset store below, the mean of 30 mismatch samples there is -5.69 mV, which leaves 2.3 mV for three sigma against the 8 mV limit and 1.3 mV against the 7 mV that we aim at.
 
-Most of the error is systematic. At VDDM = 1.89 V the ratiometric string moves the outer threshold by 3.75 mV, and the 0.9 uA that the reference side draws through STIM drops about 0.95 mV across the electrode's 1 kOhm. Together with the chain's own nominal offset that is -4.79 mV before mismatch, which leaves about 3.2 mV for three sigma of random error. The measured three sigma is 3.75 mV (sigma 1.25 mV). The comparator and the taps give about 0.3 mV sigma each on the residual, so roughly 1.2 mV sigma comes from the op-amp and the difference network.
+## Offset store
 
-The row stays in `signoff/pending` with this figure. A fix has to come from the chain side: a smaller op-amp offset without losing the settling that a larger input pair cost in the first cut (see the subtractor settling note), or a smaller systematic part.
+The chain now stores its own offset at the start of every window. From CHEN to MEAS (ticks 48 to 51) the diffnet holds both input ends at VSS, so the subtractor output sits at VCM plus the op-amp offset times 1 + G, the network's ratio error on VCM and the error of the VCM divider. During that time a NOR of MEAS and not CHEN in the comparator closes three LVT switches, which tie both preamplifier gates and the tap line to the string centre (the MID port of the ladder). Two 1 pF MIM capacitors couple the tap and the subtractor output to the gates. The switches open one gate delay after MEAS rises, and the diffnet's input switches close one inverter later (about 170 ps after the store has opened, in a hand run at tt). From then on the comparator weighs the tap minus the centre against the change of the subtractor output since the store.
+
+Both sides carry the same capacitor and the same preamplifier input, so the attenuation that they form cancels at the decision, where both gates sit at one voltage. The store removes the op-amp, network-ratio and VCM-divider terms and all but the tap-to-centre part of the string's error. It does not remove the comparator's own offset, since the capacitors sit ahead of the preamplifier.
+
+During the store the op-amp drives the whole 1 pF of CSN, while opamp_ac, with MEAS high, sees CSN in series with the preamplifier input. No AC run covers the store. In a hand transient at tt with no mismatch the subtractor output still moved 0.26 mV in the last 100 ns before MEAS (0.07 mV input-referred), which is in the bench's figures. The kT/C noise of the store, about 70 uV on each 1 pF at 70 C and 24 uV input-referred for the pair, is not in the transient.
+
+## Attempts
+
+All figures are three sigma of 30 mismatch samples on the schematic, input-referred, from the thresholds bench with real windows (`signoff sim ... thresholds --corner C --samples 30`). The row figure is the worse of mean plus and minus three sigma.
+
+| Attempt | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | first-cut chain | -4.69 mV (-25 mV) | -7.37 mV (+75 mV) | -8.64 mV (-75 mV) |
+| 1 | offset store, 64 um2 preamplifier pair | -3.44 mV (-75 mV) | -5.35 mV (+75 mV) | -7.40 mV (-75 mV) |
+
+The columns give the worst threshold of the seven at each corner. For attempt 0 the -75 mV threshold reads -4.59 mV at tt and 5.47 mV at ss_cold. The earlier bench, which held MEAS high for the whole search, gave -8.92 mV at ff_hot. With attempt 1 the sigma of the -75 mV threshold at ff_hot falls from 1.02 to 0.57 mV, and every other threshold at ff_hot and ss_cold stays within 5.9 mV. Before attempt 1 the store alone, with the first 16 um2 preamplifier pair, was tried in hand runs at ff_hot (ngspice on the signoff deck, seeds 1 to 6). The -75 mV threshold gave a mean of -5.65 mV with 0.61 mV sigma, so the pair was enlarged as well.
+
+A 20 ns largest time step gave the same figures as 2 ns to within one bisection step (0.16 mV) at tt with no mismatch and at ff_hot in one mismatch sample, so the bench uses 20 ns.
+
+## What is left
+
+Attempt 1 meets the 8 mV limit at every corner, and the 5 mV stretch at tt, but misses our 7 mV aim at ff_hot by 0.4 mV. In its ff_hot run the errors of the seven thresholds move together: the 0 mV threshold alone has 0.49 mV sigma, while each threshold minus the 0 mV one has only 0.16 to 0.41 mV. The common part is the comparator's own offset (preamplifier pair, load resistors and latch), which comes after the coupling capacitors and is not stored. The tap-to-centre ratio of the string and the charge injection of the store switches make the rest.
+
+A hand run at ff_hot with the preamplifier loads doubled to 480 kOhm, which divides the latch's offset by twice the gain, gave 0.42 mV sigma at -75 mV in 8 samples (seeds 1 to 8) against 0.47 mV for the same seeds of attempt 1, with the same mean. That is too few samples to tell, and the load was not taken. The next step is to store the comparator's offset as well, with the coupling capacitors moved behind the preamplifier.
