@@ -170,7 +170,87 @@ Second review
      - A capacitance-only extraction cannot show a full-scale error from the array's source
        rails, where 4 Ohm of unshared return costs about 5% of full scale.
      - moderate
-     - ``fs_high`` and ``droop_high`` on the drawn array include the resistance of the source
-       rails and output straps.
-     - The array layout (not drawn yet)
+     - The extraction stays capacitance only, so the source wiring is designed to a computed
+       bound instead. The figure and its derivation are in the note on the array's source
+       wiring resistance.
+     - The array is drawn. Its layout script computes the source resistance that the output
+       cells do not share with the reference, 0.080 ohm at the high-end metal3 sheet, or 112 uV at
+       full scale against a 0.5 mV bound, and draws no GDS above the bound.
+     - fixed
+
+Review of the first cut
+-----------------------
+
+The landed leaf cells, top level, sequencer and benches were read, and the whole CI was run on a
+clean clone in a folder whose path has capitals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - FC-1
+     - In a folder whose path has capitals, classify wrote the compiled Icarus sequencer's
+       absolute path into its decks, ngspice lowercased it and the co-simulation ran with no
+       logic. Every code read 000 and the four code rows failed, because the script only looked
+       for lines starting with "Error".
+     - serious
+     - Every whole-channel bench runs the sequencer as a Verilator model, whose path keeps its
+       case. classify fails on "Unable to open", on a mismatched-count warning and on an error
+       line. Icarus stays for the sequencer's own testbench, and the retry of a hung start is
+       gone with the second thread.
+     - Rows ``code_m65`` to ``code_p85`` in the whole CI run on a clean clone in a folder with
+       capitals; unit tests of classify on hand-written logs
+     - fixed
+   * - FC-2
+     - The thresholds bench held MEAS high for 98 us and preset the residual before each strobe,
+       so the drift of the electrode within a real window (about +0.5 mV at -75 mV by estimate)
+       was left out.
+     - serious
+     - Every bisection step is a channel window: CHEN at tick 48, MEAS at tick 52, each tap
+       compared at the strobe where the binary search compares it, the residual preset only
+       while MEAS is low. The bench states that it leaves out noise.
+     - ``thresholds`` at every corner, rows ``thr_*`` and the project rows ``thr_*_corners``
+     - fixed
+   * - FC-3
+     - The -75 mV threshold reached -8.92 mV at three sigma at ff_hot (30 samples) against 8 mV.
+       About 4.8 mV is fixed (the ratiometric string and the electrode drop), and the op-amp and
+       the difference network's ratio give most of the random part.
+     - serious
+     - The chain stores its own offset while its inputs are held at VSS (CHEN high, MEAS low):
+       two 1 pF MIM capacitors couple the tap and the subtractor output to the preamplifier,
+       whose gates are tied to the string centre until MEAS rises. The preamplifier pair grew
+       to 64 um2 and its loads to 480 kOhm. The -75 mV threshold reads -7.23 mV at ff_hot; our
+       7 mV aim is missed by 0.23 mV, because most of the mean is the ratiometric shift.
+     - ``thresholds`` with 30 samples at every corner, ``opamp_ac``, ``chain_power``, classify
+     - fixed
+   * - FC-4
+     - High-range full scale was 1.362 mA at ss_cold on the schematic, 2.7% low before any layout,
+       because the diode-connected reference cells sat at 0.6 to 0.73 V and the outputs near
+       0.31 V.
+     - serious
+     - The reference branch runs through a replica of the shared cascode, on the cascode's own
+       gate, and of a steering switch. Full scale is 1.393 to 1.394 mA over the corners.
+     - ``dac_high`` at every corner on the extracted array; the project row ``fs_high_mismatch``
+       (20 samples at tt)
+     - fixed
+   * - FC-5
+     - Without VDDA the IREF pin has no path to ground, so the reference source drives it to its
+       own compliance across 1.8 V devices.
+     - moderate
+     - A clamp that does not depend on VDDA, and a record that ramps VDDA last.
+     - Not built yet
+     - open
+   * - FC-6
+     - The current between pulses (10.9 to 17.8 uA against the 5 uA stretch) is set by the two
+       5 uA copies that feed the cascode-gate stack from VHV all the time.
+     - moderate
+     - A bias-enable line from the sequencer, early enough before the cathodic phase for the gate
+       to settle.
+     - Not built yet; ``idle`` prints the figure
      - open
