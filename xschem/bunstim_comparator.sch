@@ -83,12 +83,12 @@ C {lab_pin.sym} 780 600 0 1 {name=l42 lab=XN}
 C {lab_pin.sym} 820 630 0 0 {name=l43 lab=TAIL}
 C {lab_pin.sym} 820 600 0 0 {name=l44 lab=VSS}
 T {matched to M1} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 600 0 0 {name=RLA L=1040 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 600 0 0 {name=RLA L=520 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l45 lab=VDDM}
 C {lab_pin.sym} 1200 630 0 0 {name=l46 lab=PA}
 C {lab_pin.sym} 1180 600 0 1 {name=l47 lab=VSS}
-T {480 kOhm load, gain about 16 with 0.6 V drop. The store holds the gates near the string centre, so the pair stays saturated, and the larger gain divides the latch offset further.} 1220 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RLB L=1040 mult=1 model=res_high_po_0p69 spiceprefix=X}
+T {240 kOhm load, gain about 8 with 0.3 V drop so that the pair stays saturated at a 1.2 V input} 1220 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1600 600 0 0 {name=RLB L=520 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l48 lab=VDDM}
 C {lab_pin.sym} 1600 630 0 0 {name=l49 lab=PB}
 C {lab_pin.sym} 1580 600 0 1 {name=l50 lab=VSS}

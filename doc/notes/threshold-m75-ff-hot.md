@@ -1,6 +1,6 @@
 # Outer threshold at ff_hot
 
-The -75 mV threshold at ff_hot is the hardest threshold of the chain. At VDDM = 1.89 V the ratiometric string moves it by -3.75 mV, and in a real window the current that the difference network draws through STIM adds its drop across the electrode's 1 kOhm and the drift of the 10 nF before the strobe. With the offset store below and the doubled preamplifier loads (attempt 2), the mean of 30 mismatch samples there is -5.74 mV, which leaves 2.26 mV for three sigma against the 8 mV limit and 1.26 mV against the 7 mV that we aim at.
+The -75 mV threshold at ff_hot is the hardest threshold of the chain. At VDDM = 1.89 V the ratiometric string moves it by -3.75 mV, and in a real window the current that the difference network draws through STIM adds its drop across the electrode's 1 kOhm and the drift of the 10 nF before the strobe. With the offset store below (attempt 1), the mean of 30 mismatch samples there is -5.69 mV, which leaves 2.3 mV for three sigma against the 8 mV limit and 1.3 mV against the 7 mV that we aim at.
 
 ## Offset store
 
@@ -18,7 +18,7 @@ All figures are three sigma of 30 mismatch samples on the schematic, input-refer
 |---|---|---|---|---|
 | 0 | first-cut chain | -4.69 mV (-25 mV) | -7.37 mV (+75 mV) | -8.64 mV (-75 mV) |
 | 1 | offset store, 64 um2 preamplifier pair | -3.44 mV (-75 mV) | -5.35 mV (+75 mV) | -7.40 mV (-75 mV) |
-| 2 | attempt 1 with the preamplifier loads doubled to 480 kOhm | -3.22 mV (-50 mV) | -4.99 mV (+75 mV) | -7.23 mV (-75 mV) |
+| 2 | attempt 1 with the preamplifier loads doubled to 480 kOhm, withdrawn | -3.22 mV (-50 mV) | -4.99 mV (+75 mV) | -7.23 mV (-75 mV) |
 
 The columns give the worst threshold of the seven at each corner. For attempt 0 the -75 mV threshold reads -4.59 mV at tt and 5.47 mV at ss_cold. The earlier bench, which held MEAS high for the whole search, gave -8.92 mV at ff_hot. With attempt 1 the sigma of the -75 mV threshold at ff_hot falls from 1.02 to 0.57 mV, and every other threshold at ff_hot and ss_cold stays within 5.9 mV. Before attempt 1 the store alone, with the first 16 um2 preamplifier pair, was tried in hand runs at ff_hot (ngspice on the signoff deck, seeds 1 to 6). The -75 mV threshold gave a mean of -5.65 mV with 0.61 mV sigma, so the pair was enlarged as well.
 
@@ -26,6 +26,8 @@ A 20 ns largest time step gave the same figures as 2 ns to within one bisection 
 
 ## What is left
 
-Attempt 2 is the design now. It meets the 8 mV limit at every corner, and the 5 mV stretch at tt and ss_cold, but misses our 7 mV aim at ff_hot by 0.23 mV. There the -75 mV threshold has a mean of -5.74 mV and a sigma of 0.50 mV over the 30 samples (0.57 mV in attempt 1). The doubled loads double the preamplifier's gain, which divides the latch's offset further. The store holds both preamplifier gates near the string centre, so the 0.6 V drop across the loads leaves the pair saturated. classify gave 001, 011, 101 and 111 with the new loads at ss_cold and ff_hot.
+Attempt 1 is the design. It meets the 8 mV limit at every corner, and the 5 mV stretch at tt, but misses our 7 mV aim at ff_hot by 0.4 mV.
 
-In the ff_hot run of attempt 1 the errors of the seven thresholds moved together: the 0 mV threshold alone had 0.49 mV sigma, while each threshold minus the 0 mV one had only 0.16 to 0.41 mV. The common part is the comparator's own offset (preamplifier pair, load resistors and latch), which comes after the coupling capacitors and is not stored. The tap-to-centre ratio of the string and the charge injection of the store switches make the rest. The next step is to store the comparator's offset as well, with the coupling capacitors moved behind the preamplifier. Most of the -5.74 mV mean is the ratiometric shift of the string (-3.75 mV at VDDM = 1.89 V), which no offset store removes.
+Attempt 2 doubled the preamplifier loads to divide the latch's offset further, and gained 0.17 mV at ff_hot (the -75 mV threshold had a mean of -5.74 mV and 0.50 mV sigma). It was withdrawn after `make crossings`: at ss_cold with the resistors and capacitors low, chain_power rose from 64.7 uW to 84.1 uW (one run each, schematic), over the 80 uW that the specification sets at typical, while at ss_cold and ff_hot it read 58.4 and 74.3 uW. With the larger drop the latch's input common mode falls, and the extra power suggests that the latch regenerates slowly there. That was not probed further, and the loads went back to 240 kOhm.
+
+In the ff_hot run of attempt 1 the errors of the seven thresholds move together: the 0 mV threshold alone has 0.49 mV sigma, while each threshold minus the 0 mV one has only 0.16 to 0.41 mV. The common part is the comparator's own offset (preamplifier pair, load resistors and latch), which comes after the coupling capacitors and is not stored. The tap-to-centre ratio of the string and the charge injection of the store switches make the rest. The next step is to store the comparator's offset as well, with the coupling capacitors moved behind the preamplifier. Most of the mean is the ratiometric shift of the string (-3.75 mV at VDDM = 1.89 V), which no offset store removes.
