@@ -225,8 +225,9 @@ clean clone in a folder whose path has capitals.
      - The chain stores its own offset while its inputs are held at VSS (CHEN high, MEAS low):
        two 1 pF MIM capacitors couple the tap and the subtractor output to the preamplifier,
        whose gates are tied to the string centre until MEAS rises. The preamplifier pair grew
-       to 64 um2 and its loads to 480 kOhm. The -75 mV threshold reads -7.23 mV at ff_hot; our
-       7 mV aim is missed by 0.23 mV, because most of the mean is the ratiometric shift.
+       to 64 um2. The -75 mV threshold reads -7.40 mV at ff_hot, so our own 7 mV aim is missed
+       by 0.4 mV, because most of the mean is the ratiometric shift. Doubled preamplifier loads
+       gained 0.17 mV but raised the chain's power at a crossing, and were withdrawn.
      - ``thresholds`` with 30 samples at every corner, ``opamp_ac``, ``chain_power``, classify
      - fixed
    * - FC-4
@@ -253,4 +254,13 @@ clean clone in a folder whose path has capitals.
      - A bias-enable line from the sequencer, early enough before the cathodic phase for the gate
        to settle.
      - Not built yet; ``idle`` prints the figure
+     - open
+   * - FC-7
+     - Found with the reference replica of FC-4. With EN high while VHV ramps (record
+       ``vhv_ramp``), the replica's cascode and switch are off while VHV is low, the reference
+       cells lose their drain current, and the transient stops at VHV = 1.27 V.
+     - moderate
+     - Normal use keeps EN low until VHV is in range. A bias for the replica that holds without
+       VHV is to come with the IREF clamp of FC-5.
+     - Record ``vhv_ramp`` (a listed miss)
      - open

@@ -1,0 +1,9 @@
+# VHV ramp record stops with the reference replica
+
+The vhv_ramp record (VHV ramped from 0 to 5 V over 200 us with EN high, high range, code 111) stopped at 50.7 us at tt, when VHV was at 1.27 V, with "Timestep too small" at the sequencer's output bridge (`signoff sim signoff/bunstim.toml vhv_ramp --corner tt`, array extracted). Before the reference replica went in, the same record ran through and left up to 529 mV on the electrode.
+
+The reference branch now runs through MRC, whose gate is the shared cascode gate VCG, and MRS, whose gate is VHV. VCG comes from a stack fed from VHV, so while VHV is low both devices are off and the reference cells lose their drain current. The IREF pin is then left with the gate line alone, which we expect to rise toward VDDA less a threshold (the run did not save it). With EN high the sequencer steers every group onto the cascode in each phase while the reference is out of regulation, and the transient no longer converges.
+
+In a hand run of the same deck with the gates of MRC and MRS moved to VDDA (a diagnosis only, not the design) the record ran through and left up to 531 mV, so the stop comes from the replica's dependence on VHV.
+
+Normal use is not affected, since EN must stay low until VHV is inside 4.5 to 5.5 V and the steering stays open while EN is low. The record stays in as a listed miss. The fix belongs with the IREF clamp (review finding FC-5): the reference must keep its gate line at its own level whatever VHV does, for example with a bias for the replica that does not collapse with VHV.
