@@ -97,7 +97,9 @@ build/layout/bunstim_array.gds: layout/bunstim_array.tcl
 	@grep '^source wiring\|^  [lwm][a-z]* ' build/layout/bunstim_array.log
 	@test -s $@ || { tail -n 20 build/layout/bunstim_array.log; echo "magic wrote no $@"; exit 1; }
 
+# DRC and LVS of the drawn array, then its extraction and a dac_high run on it
 pex: netlist layout
+	signoff run signoff/bunstim_array.toml --only drc,lvs
 	signoff extract signoff/bunstim_array.toml
 	signoff sim $(CONFIG) dac_high --corner tt --samples 0
 
