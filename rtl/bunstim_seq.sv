@@ -27,7 +27,8 @@ module bunstim_seq (
     output logic [2:0] q,
     output logic       spm1,
     output logic       spm0,
-    output logic       spi
+    output logic       spi,
+    output logic       bias_en     // cascode-gate bias of the output stage
 );
 
   // TICKS OF THE 90-TICK CYCLE
@@ -286,5 +287,13 @@ module bunstim_seq (
 
   assign shs = reset_short | short_stim;
   assign shr = reset_short | short_ret;
+
+  // OUTPUT STAGE BIAS
+  // Raised from the first synchroniser stage, three ticks before the first cathodic edge,
+  // so the cascode gate settles before any current is steered. Held while the train runs
+  // and dropped with the train at the end of the window in progress.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) bias_en <= 1'b0;
+    else bias_en <= en_sync[0] || running_next;
 
 endmodule

@@ -5,7 +5,7 @@
 // most significant bit is the sequencer's first port.
 module bunstim_seq_cosim (
     input  logic [7:0]  inputs,   // clk rst_n en code[2:0] range_sel comp
-    output logic [27:0] outputs   // tops .. meas, tap[7:1], comp_clk, q[2:0], spm1 spm0 spi
+    output logic [28:0] outputs   // tops .. meas, tap[7:1], comp_clk, q[2:0], spm1 spm0 spi, bias_en
 );
 
   bunstim_seq sequencer (
@@ -15,26 +15,27 @@ module bunstim_seq_cosim (
       .code     (inputs[4:2]),
       .range_sel(inputs[1]),
       .comp     (inputs[0]),
-      .tops     (outputs[27]),
-      .topr     (outputs[26]),
-      .bots     (outputs[25]),
-      .botr     (outputs[24]),
-      .shs      (outputs[23]),
-      .shr      (outputs[22]),
-      .st0      (outputs[21]),
-      .st1      (outputs[20]),
-      .st2      (outputs[19]),
-      .stor     (outputs[18]),
-      .stpm     (outputs[17]),
-      .range_q  (outputs[16]),
-      .chen     (outputs[15]),
-      .meas     (outputs[14]),
-      .tap      (outputs[13:7]),
-      .comp_clk (outputs[6]),
-      .q        (outputs[5:3]),
-      .spm1     (outputs[2]),
-      .spm0     (outputs[1]),
-      .spi      (outputs[0])
+      .tops     (outputs[28]),
+      .topr     (outputs[27]),
+      .bots     (outputs[26]),
+      .botr     (outputs[25]),
+      .shs      (outputs[24]),
+      .shr      (outputs[23]),
+      .st0      (outputs[22]),
+      .st1      (outputs[21]),
+      .st2      (outputs[20]),
+      .stor     (outputs[19]),
+      .stpm     (outputs[18]),
+      .range_q  (outputs[17]),
+      .chen     (outputs[16]),
+      .meas     (outputs[15]),
+      .tap      (outputs[14:8]),
+      .comp_clk (outputs[7]),
+      .q        (outputs[6:4]),
+      .spm1     (outputs[3]),
+      .spm0     (outputs[2]),
+      .spi      (outputs[1]),
+      .bias_en  (outputs[0])
   );
 
 endmodule

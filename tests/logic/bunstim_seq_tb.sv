@@ -16,6 +16,7 @@ module bunstim_seq_tb;
   logic [7:1] tap;
   logic [2:0] q;
   logic       spm1, spm0, spi;
+  logic       bias_en;
 
   bunstim_seq dut (.*);
 
@@ -63,6 +64,13 @@ module bunstim_seq_tb;
     check($onehot(tap), "strobe without exactly one tap");
   end
   always @(tap) check(comp_clk !== 1'b1, "tap moved while the strobe was high");
+
+  // The cascode gate needs its bias three ticks before any group is steered.
+  realtime bias_rose = 0;
+  always @(posedge bias_en) bias_rose = $realtime;
+  always @(posedge steering)
+    #1 check(bias_en === 1'b1 && $realtime - bias_rose >= 1400.0,
+             "steering without three ticks of output-stage bias");
 
   // CYCLE RECORDER
   // Counts ticks from the cathodic steering edge and records what each line did.
@@ -129,6 +137,7 @@ module bunstim_seq_tb;
       if (t >= 48 && t < 60) check(chen, $sformatf("tick %0d: chain bias", t));
       if (t >= 52 && t < 60) check(meas && shr && !shs, $sformatf("tick %0d: RET grounded, subtractor on", t));
       if (t == 60) check(!meas && !shr && !chen, "tick 60: RET released");
+      check(bias_en, $sformatf("tick %0d: output-stage bias", t));
       @(posedge clk);
     end
   endtask
@@ -138,7 +147,7 @@ module bunstim_seq_tb;
   task automatic count_unknowns(input string when);
     logic [31:0] outputs;
     outputs = {tops, topr, bots, botr, shs, shr, st0, st1, st2, stor, stpm, range_q, chen, meas,
-               tap, comp_clk, q, spm1, spm0, spi};
+               tap, comp_clk, q, spm1, spm0, spi, bias_en};
     if (^outputs === 1'bx) begin
       reset_unknowns++;
       $display("UNKNOWN %s: %b", when, outputs);
@@ -150,10 +159,11 @@ module bunstim_seq_tb;
     #(TICK * 0.3);
     repeat (2) @(posedge clk);
     #1 count_unknowns("in reset");
-    check(shs && shr && !bridge && !steering, "reset: shorts closed, bridge open");
+    check(shs && shr && !bridge && !steering && !bias_en, "reset: shorts closed, bridge open, no bias");
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
     #1 count_unknowns("after release");
+    check(!bias_en, "idle after release: output-stage bias on with EN low");
 
     // NORMAL TRAIN AND THE FOUR RESIDUALS
     en = 1'b1;
@@ -215,7 +225,8 @@ module bunstim_seq_tb;
       #100;
       rst_n = 1'b0;
       #2;
-      check(!bridge && !steering, $sformatf("reset at tick %0d: bridge or steering still on", k));
+      check(!bridge && !steering && !bias_en,
+            $sformatf("reset at tick %0d: bridge, steering or bias still on", k));
       check(!shs && !shr || k >= 52, $sformatf("reset at tick %0d: shorts closed at once", k));
       @(posedge clk);
       #2;
@@ -229,6 +240,7 @@ module bunstim_seq_tb;
     // EN DROPPED AT EVERY TICK
     for (int k = 0; k < 90; k++) begin
       int anodic_ticks;
+      int bias_ticks;
       residual_mv = 85.0;
       en = 1'b1;
       wait_cycle_start();
@@ -237,12 +249,19 @@ module bunstim_seq_tb;
       #100;
       en = 1'b0;
       anodic_ticks = 0;
+      bias_ticks = 0;
       repeat (200) begin
         @(posedge clk);
         #5;
         if (botr && tops && {st2, st1, st0} != 0) anodic_ticks++;
+        if (bias_en) bias_ticks++;
       end
       check(shs && shr && !bridge && !steering, $sformatf("EN low at tick %0d: not idle with shorts closed", k));
+      check(!bias_en, $sformatf("EN low at tick %0d: output-stage bias still on when idle", k));
+      // The bias stays on to tick 87, the end of the action. EN read two ticks late from
+      // tick 86 on lets one more cycle run.
+      check(bias_ticks == (k < 86 ? 87 - k : 177 - k),
+            $sformatf("EN low at tick %0d: bias held %0d ticks", k, bias_ticks));
       if (k < 30) check(anodic_ticks == 20, $sformatf("EN low at tick %0d: anodic phase not finished", k));
       en = 1'b1;
       @(posedge st0);
