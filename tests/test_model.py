@@ -1,0 +1,279 @@
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "model"))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import bunstim_model as model  # noqa: E402
+import model_bench  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+KT4 = 4 * 1.380649e-23 * 300.0
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def ideal_parameters(**changes):
+    """A channel with flat sink curves, ideal taps at VCM +/- 100, 200, 300 mV and no offsets."""
+    parameters = {
+        "vhv": 5.0, "r_top_ohm": 0.0, "r_short_ohm": 0.0,
+        "sink": {"voltage": [0.0, 10.0], "cathodic": [1.0, 1.0], "anodic": [1.0, 1.0], "curve_voltage": 2.5},
+        "i_high": [200e-6 * code for code in range(1, 8)],
+        "i_low": [50e-6 * code for code in range(1, 8)],
+        "i_or_high": 75e-6, "i_pm_high": 80e-6, "i_or_low": 18.75e-6, "i_pm_low": 20e-6,
+        "mismatch": 0.0,
+        "chain": {"gain": 4.0, "opamp_offset": 0.0, "preamp_offset": 0.0, "drain_current": 0.0,
+                  "drain_conductance": 0.0, "mid": 0.9,
+                  "taps": [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)]},
+        "noise_rms": 0.0,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def ideal_channel(**changes):
+    return model.Channel.from_parameters(ideal_parameters(**changes))
+
+
+class Actions(unittest.TestCase):
+    def test_offset_regulation_moves_37_5_mv_against_the_sign(self):
+        channel = ideal_channel()
+        raised, _ = model.offset_regulation(channel, -0.050, 1, True, model.Load())
+        lowered, _ = model.offset_regulation(channel, 0.050, 5, True, model.Load())
+        self.assertAlmostEqual(raised, -0.0125, delta=1e-6)
+        self.assertAlmostEqual(lowered, 0.0125, delta=1e-6)
+
+    def test_low_range_regulation_is_a_quarter(self):
+        channel = ideal_channel()
+        raised, _ = model.offset_regulation(channel, 0.0, 2, False, model.Load())
+        self.assertAlmostEqual(raised, 0.009375, delta=1e-6)
+
+    def test_pulse_modulation_moves_80_mv(self):
+        channel = ideal_channel()
+        plain, _ = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load(), False)
+        modulated, _ = model.phase_charge(channel, 0.0, 1.48e-3, model.PHASE_TIME, model.Load(), False)
+        self.assertAlmostEqual(plain - modulated, 0.080, delta=1e-6)
+        self.assertEqual(model.pulse_modulation(7), "cathodic")
+        self.assertEqual(model.pulse_modulation(0), "anodic")
+        self.assertIsNone(model.pulse_modulation(3))
+
+    def test_modulation_owed_by_111_lowers_the_next_cycle(self):
+        channel = ideal_channel()
+        plain, _ = model.cycle(channel, 0.0, 7, True, model.Load())
+        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed="cathodic")
+        self.assertAlmostEqual(plain.read - owed.read, 0.080, delta=1e-6)
+
+    def test_short_leaves_exp_minus_1_35(self):
+        channel = ideal_channel()
+        self.assertAlmostEqual(model.electrode_short(1.0, channel, model.Load()), math.exp(-1.35), places=9)
+
+    def test_short_counts_both_switches(self):
+        channel = ideal_channel(r_short_ohm=500.0)
+        self.assertAlmostEqual(model.electrode_short(1.0, channel, model.Load()), math.exp(-0.675), places=9)
+
+
+class Phases(unittest.TestCase):
+    def test_cathodic_negative_and_anodic_positive(self):
+        channel = ideal_channel()
+        cathodic, _ = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load(), False)
+        anodic, _ = model.phase_charge(channel, cathodic, 1.4e-3, model.PHASE_TIME, model.Load(), True)
+        self.assertAlmostEqual(cathodic, -1.4, delta=1e-6)
+        self.assertAlmostEqual(anodic, 0.0, delta=1e-6)
+
+    def test_dac_current_keeps_the_gain_error(self):
+        channel = ideal_channel(i_high=[210e-6 * code for code in range(1, 8)])
+        self.assertAlmostEqual(model.dac_current(channel, 7, True), 1.47e-3, places=12)
+        self.assertAlmostEqual(model.dac_current(channel, 3, False), 150e-6, places=12)
+
+    def test_sink_leaves_compliance_at_a_large_load(self):
+        sink = {"voltage": [0.0, 0.5, 10.0], "cathodic": [0.0, 1.0, 1.0], "anodic": [0.0, 1.0, 1.0],
+                "curve_voltage": 2.5}
+        channel = ideal_channel(sink=sink)
+        _, nominal = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load(), False)
+        _, large = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load.scaled(2.6), False)
+        self.assertGreater(nominal, 0.999)
+        self.assertLess(large, 0.9)
+
+    def test_mismatch_is_a_share_of_the_phase_charge(self):
+        channel = ideal_channel(mismatch=0.002)
+        self.assertAlmostEqual(model.phase_mismatch(channel, 1.4e-3, model.Load()), 2.8e-3, places=9)
+
+    def test_chain_drain_charges_the_electrode(self):
+        channel = ideal_channel()
+        channel.drain_current = 1e-6
+        self.assertAlmostEqual(model.chain_drain(channel, 0.0, model.DRAIN_TIME, model.Load()), 0.4e-3, places=9)
+
+
+class Classification(unittest.TestCase):
+    def test_four_residuals(self):
+        levels = ideal_channel().thresholds
+        codes = [model.classify(residual, levels) for residual in (-0.065, -0.010, 0.035, 0.085)]
+        self.assertEqual(codes, [1, 3, 5, 7])
+
+    def test_every_band(self):
+        levels = ideal_channel().thresholds
+        for code, residual in enumerate((-0.1, -0.06, -0.03, -0.01, 0.01, 0.03, 0.06, 0.1)):
+            self.assertEqual(model.classify(residual, levels), code)
+
+    def test_thresholds_at_seventy_five_mv(self):
+        levels = ideal_channel().thresholds
+        self.assertAlmostEqual(levels[0], -0.075, places=9)
+        self.assertAlmostEqual(levels[6], 0.075, places=9)
+
+    def test_offsets_enter_only_when_not_stored(self):
+        taps = [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)]
+        stored = model.thresholds(taps, 0.9, 4.0, 1e-3, 4e-3, stored=True)
+        open_loop = model.thresholds(taps, 0.9, 4.0, 1e-3, 4e-3, stored=False)
+        self.assertAlmostEqual(open_loop[3] - stored[3], 1.25e-3 + 1e-3, places=9)
+
+
+class Parameters(unittest.TestCase):
+    def test_nan_noise_fails(self):
+        with self.assertRaises(model.ModelError):
+            ideal_channel(noise_rms=float("nan"))
+
+    def test_missing_key_fails(self):
+        parameters = ideal_parameters()
+        del parameters["i_or_high"]
+        with self.assertRaises(model.ModelError):
+            model.Channel.from_parameters(parameters)
+
+    def test_missing_and_garbled_files_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.load_parameters(case("model_no_such_params.json"))
+        with self.assertRaises(model.ModelError):
+            model.load_parameters(case("model_garbled_params.json"))
+
+    def test_residual_in_the_specification_units(self):
+        self.assertAlmostEqual(model.residual_value("85m"), 0.085)
+        self.assertAlmostEqual(model.residual_value("-65m"), -0.065)
+        self.assertEqual(model.residual_value("0"), 0.0)
+        with self.assertRaises(model.ModelError):
+            model.residual_value("85 mV")
+
+
+class Output(unittest.TestCase):
+    def test_table_reads_columns(self):
+        table = model_bench.read_table(case("model_sink.txt"))
+        self.assertEqual(list(table), ["v-sweep", "i(vstim)"])
+        self.assertAlmostEqual(table["i(vstim)"][2], -1.379e-3)
+
+    def test_missing_garbled_and_nan_tables_fail(self):
+        for name in ("model_no_such_table.txt", "model_garbled.txt", "model_nan.txt"):
+            with self.subTest(name=name), self.assertRaises(model_bench.BenchError):
+                model_bench.read_table(case(name))
+
+    def test_figures_from_a_log(self):
+        figures = model_bench.read_figures(case("model_chain.log"))
+        self.assertAlmostEqual(figures["v_inn"], 0.180119)
+        self.assertEqual(model_bench.require(figures, ["v_tap1"], "log"), [1.2])
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.require(figures, ["v_tap2"], "log")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.read_figures(case("model_no_such.log"))
+
+    def test_failed_runs_fail(self):
+        for name in ("cosim_unable_to_open.log", "cosim_mismatched_outputs.log", "cosim_error.log",
+                     "model_nan_figure.log"):
+            with self.subTest(name=name), self.assertRaises(model_bench.BenchError):
+                model_bench.check_log(case(name))
+
+    def test_nan_noise_term_of_a_switch_passes_the_log(self):
+        model_bench.check_log(case("model_chain.log"))
+
+
+class Noise(unittest.TestCase):
+    # A 1 kOhm string of four segments in series with a 100 Ohm switch, into a node with
+    # 10 kOhm to ground, over 1 MHz. The switch reads nan as the kit's does.
+    def setUp(self):
+        self.bandwidth = 1e6
+        self.string = 1e3
+        self.switch = 100.0
+        self.shunt = 10e3
+        total = self.string + self.switch + self.shunt
+
+        def term(resistance, transfer):
+            return math.sqrt(KT4 * resistance * transfer ** 2 * self.bandwidth)
+
+        self.segments = [term(self.string / 4, self.shunt / total)] * 4
+        self.shunt_term = term(self.shunt, (self.string + self.switch) / total)
+        self.expected = math.sqrt(KT4 * self.shunt * (self.string + self.switch) / total * self.bandwidth)
+
+    def terms(self, switch_value):
+        terms = {f"r.xstring[{number}]": value for number, value in enumerate(self.segments)}
+        terms["r.rshunt"] = self.shunt_term
+        terms["m.xswitch.msky130_fd_pr__nfet_g5v0d10v5"] = switch_value
+        return terms
+
+    def test_known_total_with_the_switch_replaced(self):
+        replacement = model_bench.series_switch_noise(self.segments, self.switch / self.string)
+        for raw in (float("nan"), -1e-9, 1e-12):
+            with self.subTest(raw=raw):
+                estimate = model_bench.noise_estimate(self.terms(raw), {"switch": (r"m\.xswitch\.", replacement)})
+                self.assertAlmostEqual(estimate["output"] / self.expected, 1.0, places=9)
+
+    def test_shunt_switch_through_its_transimpedance(self):
+        frequency = np.linspace(0.0, self.bandwidth, 11)
+        rms = model_bench.shunt_switch_noise(KT4, 50.0, frequency, np.full(11, 25.0))
+        self.assertAlmostEqual(rms, math.sqrt(KT4 / 50.0 * 625.0 * self.bandwidth), places=15)
+
+    def test_nan_elsewhere_fails(self):
+        terms = self.terms(1e-12)
+        terms["r.rshunt"] = float("nan")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.noise_estimate(terms, {"switch": (r"m\.xswitch\.", 1e-9)})
+
+    def test_nan_of_a_five_volt_device_outside_the_path_is_listed(self):
+        terms = self.terms(1e-12)
+        terms["m.xbr.xmbdn[0].msky130_fd_pr__nfet_g5v0d10v5"] = float("nan")
+        replacement = model_bench.series_switch_noise(self.segments, self.switch / self.string)
+        estimate = model_bench.noise_estimate(terms, {"switch": (r"m\.xswitch\.", replacement)})
+        self.assertEqual(estimate["left_out"], ["m.xbr.xmbdn[0].msky130_fd_pr__nfet_g5v0d10v5"])
+        self.assertAlmostEqual(estimate["output"] / self.expected, 1.0, places=9)
+
+    def test_negative_total_fails(self):
+        terms = {"r.ra": 1e-9, "m.xswitch.m": 1e-6}
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.noise_estimate({"r.ra": -1e-6, "m.xswitch.m": 1e-9}, {"switch": (r"m\.xswitch\.", 1e-9)})
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.noise_estimate(terms, {"switch": (r"m\.xnothing\.", 1e-9)})
+
+    def test_summary_names(self):
+        figures = model_bench.read_figures(case("model_chain.log"))
+        terms = model_bench.noise_terms(figures)
+        self.assertIn("m.xbr.xms[0].msky130_fd_pr__nfet_g5v0d10v5", terms)
+        self.assertIn("r.xsub.xnet.xr1s[0].x0.rbody", terms)
+        self.assertNotIn("m.xbr.xms[0].msky130_fd_pr__nfet_g5v0d10v5.id", terms)
+        self.assertTrue(math.isnan(terms["m.xsub.xnet.xmss.msky130_fd_pr__nfet_g5v0d10v5"]))
+
+
+class Trains(unittest.TestCase):
+    def test_from_85_mv_modulates_then_shorts(self):
+        records = model.train(ideal_channel(), 0.085, 3)
+        self.assertEqual([record.code for record in records[:2]], [7, 4])
+        self.assertEqual(records[0].action, "modulate")
+
+    def test_from_minus_65_mv_regulates_twice(self):
+        records = model.train(ideal_channel(), -0.065, 3)
+        self.assertEqual([record.action for record in records], ["regulate", "regulate", "short"])
+        self.assertAlmostEqual(records[0].end, -0.0275, delta=1e-6)
+
+    def test_convergence_reports_compliance(self):
+        sink = {"voltage": [0.0, 0.5, 10.0], "cathodic": [0.0, 1.0, 1.0], "anodic": [0.0, 1.0, 1.0],
+                "curve_voltage": 2.5}
+        channel = ideal_channel(sink=sink)
+        settled, verdict, _ = model.convergence(model.train(channel, 0.0, 40, load=model.Load.scaled(2.6)))
+        self.assertIsNone(settled)
+        self.assertEqual(verdict, "sink out of compliance")
+        settled, verdict, _ = model.convergence(model.train(channel, 0.085, 40))
+        self.assertEqual(verdict, "converges")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,524 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import bunstim_model as model  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+FIRST_CATHODIC = 2.25e-6  # fifth rising clock edge of the channel harness
+READ_TICK = 59.5
+END_TICK = 89.5
+CURVE_VOLTAGE = 2.5
+NOISE_BAND = (50e3, 100e6)
+
+# Same settings as signoff's own runs; the command bench runs ngspice itself.
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+# NGSPICE OUTPUT
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows")
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z][\w.\[\]()#-]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path):
+    """Every 'name = number' line of a log; a later line overrides an earlier one."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such log")
+    figures = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            try:
+                figures[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def require(figures, names, where):
+    values = []
+    for name in names:
+        if name not in figures:
+            raise BenchError(f"{where}: no figure {name}")
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{where}: {name} is not finite")
+        values.append(figures[name])
+    return values
+
+
+# A co-simulation that failed to load leaves ngspice running with no logic and exiting 0.
+def check_log(path):
+    with open(path, errors="replace") as log:
+        for line in log:
+            lowered = line.lower()
+            if "unable to open" in lowered:
+                raise BenchError(f"ngspice could not open a file in {path}: {line.strip()}")
+            if "mismatched" in lowered:
+                raise BenchError(f"co-simulation ports do not match in {path}: {line.strip()}")
+            if line.startswith("Error") or "simulation(s) aborted" in lowered or "timestep too small" in lowered:
+                raise BenchError(f"ngspice reported an error in {path}: {line.strip()}")
+            # nan in the noise summary is the 5 V switch trap, which the estimate replaces
+            if re.search(r"=\s*-?nan\b", lowered) and "noise_total" not in lowered:
+                raise BenchError(f"a figure is nan in {path}: {line.strip()}")
+
+
+def simulate(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status} on {deck}")
+    check_log(log_path)
+    return log_path
+
+
+# DECKS
+def subckt_ports(netlist, cell):
+    with open(netlist) as handle:
+        text = handle.read().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{netlist}: no subcircuit {cell}")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def instance(netlist, cell, name, nets=None):
+    """An instance whose nets are named as the cell's ports, VSS as ground, unless renamed."""
+    nets = {"VSS": "0", **(nets or {})}
+    ports = subckt_ports(netlist, cell)
+    return f"{name} " + " ".join(nets.get(port, port.lower()) for port in ports) + f" {cell}"
+
+
+def header(environment, title):
+    return (f"* {title}\n.include {environment['header']}\n.include {environment['netlist']}\n")
+
+
+LINES = ("range", "st0", "st1", "st2", "stor", "stpm", "tops", "topr", "bots", "botr", "shs", "shr", "ben")
+
+
+def output_stage(environment, levels):
+    """Supplies, reference, control lines, H-bridge, DAC and array, at DC."""
+    netlist = environment["netlist"]
+    ports = subckt_ports(netlist, "bunstim_dac")
+    lines = [line for line in LINES if line.upper() in ports or line not in ("ben",)]
+    text = ["VHV vhv 0 {vhv}", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vdd}", "VRAIL rail 0 3.3", "IREF rail iref 50u",
+            "* At DC a kit buffer only copies its input, so the lines are driven directly."]
+    for line in lines:
+        text.append(f"VP_{line.upper()} {line} 0 dc {levels.get(line, 0.0) * environment['vdd']:g}")
+    text.append(instance(netlist, "bunstim_hbridge", "XBR"))
+    text.append(instance(netlist, "bunstim_dac", "XDAC"))
+    text.append(instance(netlist, "bunstim_array", "XARR"))
+    return "\n".join(text) + "\n"
+
+
+def alter(line, level, vdd):
+    return f"alter vp_{line} dc = {level * vdd:g}"
+
+
+def code_lines(code, vdd):
+    return [alter(f"st{bit}", (code >> bit) & 1, vdd) for bit in range(3)]
+
+
+def sink_deck(environment):
+    vdd, vhv = environment["vdd"], environment["vhv"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+
+    # compliance curves at code 111, high range
+    control += code_lines(7, vdd) + [alter("bots", 1, vdd), f"dc vstim 0 {vhv:g} 0.2",
+                                     "wrdata sink_cathodic.txt i(vstim)"]
+    control += [alter("bots", 0, vdd), alter("botr", 1, vdd), f"dc vret 0 {vhv:g} 0.2",
+                "wrdata sink_anodic.txt i(vret)", alter("botr", 0, vdd), alter("bots", 1, vdd)]
+
+    # code currents at the curve voltage
+    for high_range, name in ((1, "high"), (0, "low")):
+        control.append(alter("range", high_range, vdd))
+        for code in range(1, 8):
+            control += code_lines(code, vdd) + ["op", "let current = -i(vstim) * 1e6",
+                                                f'echo "i_{name}_c{code}_ua = $&current"']
+        control += code_lines(0, vdd)
+        for line, figure in (("stor", "or"), ("stpm", "pm")):
+            control += [alter(line, 1, vdd), "op", "let current = -i(vstim) * 1e6",
+                        f'echo "i_{figure}_{name}_ua = $&current"', alter(line, 0, vdd)]
+
+    # switches on at 100 mV
+    control += [alter("range", 1, vdd), alter("bots", 0, vdd), alter("tops", 1, vdd), f"alter vstim dc = {vhv - 0.1:g}",
+                "op", "let resistance = 0.1 / i(vstim)", 'echo "r_top_ohm = $&resistance"', alter("tops", 0, vdd),
+                alter("shr", 1, vdd), "alter vret dc = 0.1", "op", "let resistance = -0.1 / i(vret)",
+                'echo "r_short_ohm = $&resistance"']
+
+    return (header(environment, "bunstim model: output stage at DC")
+            + output_stage(environment, {"range": 1, "ben": 1})
+            + "* stand-ins for the op-amp and comparator bias diodes\nRBOP vdda ibop 100k\nRBCMP vdda ibcmp 100k\n"
+            + f"VSTIM stim 0 dc {CURVE_VOLTAGE:g}\nVRET ret 0 dc {CURVE_VOLTAGE:g}\n"
+            + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def phase_deck(environment):
+    return (header(environment, "bunstim model: one pulse of the output stage, high range, code 111")
+            + ".param high_range=1 code=7\n"
+            + f".include {ROOT}/benches/output_harness.spice\n"
+            + f".include {ROOT}/model/phase.spice\n.end\n")
+
+
+def chain_deck(environment):
+    netlist, vdd = environment["netlist"], environment["vdd"]
+    taps = [f"T{number}" for number in range(1, 8)]
+    text = [output_stage(environment, {"range": 1, "ben": 1, "shr": 1}),
+            f".include {ROOT}/spice/bunstim_subtractor.spice",
+            "VCHEN chen 0 {vdd}", "VMEAS meas 0 {vdd}", "VCCLK cclk 0 0", "VSTORE store 0 0"]
+    text += [f"V{tap} {tap.lower()} 0 dc 0" for tap in taps]
+    text += ["Xsub vddm 0 stim ret meas chen ibop sub bunstim_subtractor",
+             instance(netlist, "bunstim_ladder", "Xladder", {"EN": "chen"}),
+             instance(netlist, "bunstim_comparator", "Xcmp",
+                      {"INP": "tap", "INN": "sub", "CLK": "cclk", "EN": "chen", "MEAS": "store", "IB": "ibcmp",
+                       "OUT": "comp"}),
+             "VDDM vddm 0 {vdd}",
+             "* electrode: the residual as a source in series, RET on its short switch",
+             "RSTIM stim e 1k", "VRES e ret dc 0 ac 0", "IINJ 0 ret dc 0 ac 0"]
+
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "dc vres -0.1 0.1 0.01", "wrdata chain_dc.txt v(sub) i(vres)", "op",
+               'echo "v_stim = $&v(stim)"', 'echo "v_es = $&v(xsub.xnet.es)"', 'echo "v_inn = $&v(xsub.inn)"',
+               'echo "v_ret = $&v(ret)"', 'echo "v_er = $&v(xsub.xnet.er)"', 'echo "v_inp = $&v(xsub.inp)"',
+               'echo "v_vcm = $&v(xsub.xnet.vcm)"', 'echo "v_mid = $&v(mid)"',
+               'echo "v_pa = $&v(xcmp.pa)"', 'echo "v_pb = $&v(xcmp.pb)"']
+
+    # taps with the comparator comparing, since its store switch ties TAP to MID
+    control.append(f"alter vstore dc = {vdd:g}")
+    for number, tap in enumerate(taps, start=1):
+        control += [f"alter v{tap.lower()} dc = {vdd:g}", "op", f'echo "v_tap{number} = $&v(tap)"',
+                    f"alter v{tap.lower()} dc = 0"]
+    control.append("alter vstore dc = 0")
+    control += [f"noise v(sub) vres dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1", "print all",
+                "alter @iinj[acmag] = 1", f"ac dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+                "let transimpedance = mag(v(sub))", "wrdata chain_ret_ac.txt transimpedance"]
+    return (header(environment, "bunstim model: measurement chain at DC, noise and RET injection")
+            + "\n".join(text) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
+
+
+def channel_deck(environment):
+    stop = FIRST_CATHODIC + (END_TICK + 0.5) * model.TICK
+    return (header(environment, "bunstim model: whole channel, one pulse from 0 mV, high range, code 111")
+            + f".include {ROOT}/spice/bunstim.spice\n"
+            + ".param code=7 high_range=1 residual=0 en_off=1\n"
+            + f".include {ROOT}/benches/channel_harness.spice\n"
+            + f'.model bunstim_seq_cosim d_cosim(simulation="{ROOT}/build/vl/bunstim_seq_vl.so")\n'
+            + ".control\nsave v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n"
+            + f"tran 20n {stop * 1e6:.3f}u\nset wr_singlescale\nset wr_vecnames\n"
+            + "wrdata channel.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n.endc\n.end\n")
+
+
+# FIGURES
+def sink_parameters(folder, log):
+    figures = read_figures(log)
+    cathodic = read_table(os.path.join(folder, "sink_cathodic.txt"))
+    anodic = read_table(os.path.join(folder, "sink_anodic.txt"))
+    voltage = list(cathodic.values())[0]
+    if not np.allclose(voltage, list(anodic.values())[0]):
+        raise BenchError("sink curves are on different voltage grids")
+    names = [f"i_{name}_c{code}_ua" for name in ("high", "low") for code in range(1, 8)]
+    names += ["i_or_high_ua", "i_pm_high_ua", "i_or_low_ua", "i_pm_low_ua", "r_top_ohm", "r_short_ohm"]
+    require(figures, names, log)
+    return figures, {
+        "voltage": voltage.tolist(),
+        "cathodic": (-list(cathodic.values())[1]).tolist(),
+        "anodic": (-list(anodic.values())[1]).tolist(),
+        "curve_voltage": CURVE_VOLTAGE,
+    }
+
+
+def chain_parameters(folder, log, temperature, r_short):
+    figures = read_figures(log)
+    table = read_table(os.path.join(folder, "chain_dc.txt"))
+    residual, output, drain = (list(table.values())[index] for index in range(3))
+    slope = np.polyfit(residual, output, 1)[0]
+    gain = -float(slope)
+    taps = require(figures, [f"v_tap{number}" for number in range(1, 8)], log)
+    v_stim, v_es, v_inn, v_ret, v_er, v_inp, v_vcm, v_mid, v_pa, v_pb = require(
+        figures, ["v_stim", "v_es", "v_inn", "v_ret", "v_er", "v_inp", "v_vcm", "v_mid", "v_pa", "v_pb"], log)
+    opamp_offset = v_inp - v_inn
+    drain_current = float(np.interp(0.0, residual, drain))
+    drain_conductance = float(np.polyfit(residual, drain, 1)[0])
+
+    terms = noise_terms(figures)
+    if not terms:
+        raise BenchError(f"{log}: no noise terms")
+    ac = read_table(os.path.join(folder, "chain_ret_ac.txt"))
+    frequency, transimpedance = (list(ac.values())[index] for index in range(2))
+    kt4 = 4 * BOLTZMANN * (temperature + 273.15)
+    switches = {
+        # input switches in series with their own R1 strings: 4kT Ron scales the strings' terms
+        "input_stim": (r"xsub\.xnet\.xmss\.", r"xsub\.xnet\.xr1s\[", (v_stim - v_es) / (v_es - v_inn)),
+        "input_ret": (r"xsub\.xnet\.xmsr\.", r"xsub\.xnet\.xr1r\[", (v_ret - v_er) / (v_er - v_inp)),
+    }
+    replacements = {}
+    for label, (switch, string, ratio) in switches.items():
+        string_terms = [value for name, value in terms.items() if re.search(string, name)]
+        replacements[label] = (switch, series_switch_noise(string_terms, ratio))
+    replacements["ret_short"] = (r"xbr\.xms\[0\]\.", shunt_switch_noise(kt4, r_short, frequency, transimpedance))
+    noise = noise_estimate(terms, replacements)
+    noise.update({"gain": gain, "opamp_offset": opamp_offset, "drain_current": drain_current,
+                  "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid, "vcm": v_vcm,
+                  "preamp_imbalance": v_pa - v_pb})
+    return noise
+
+
+def series_switch_noise(string_terms, resistance_ratio):
+    """v_sw = sqrt(R_on / R_string * sum(v_segment^2)), since a switch in series with a string shares its transfer."""
+    if not string_terms:
+        raise BenchError("no noise term of the string beside a switch")
+    return math.sqrt(abs(resistance_ratio) * sum(value ** 2 for value in string_terms))
+
+
+def shunt_switch_noise(kt4, resistance, frequency, transimpedance):
+    """v_sw = sqrt(4kT / R_on * integral |Z|^2 df), the switch's Norton current through the transimpedance Z."""
+    if resistance <= 0 or len(frequency) < 2:
+        raise BenchError("a shunt switch needs a positive resistance and a transimpedance curve")
+    return math.sqrt(kt4 / resistance * np.trapezoid(np.asarray(transimpedance) ** 2, frequency))
+
+
+NOISE_TOTAL = re.compile(r"^onoise_total[._](.+)$")
+NOISE_PART = re.compile(r"(\.(id|1overf|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rs|rg)|_thermal|_1overf)$")
+
+
+def noise_terms(figures):
+    """Each device's rms output noise from ngspice's noise summary, without its parts."""
+    return {match.group(1): value for name, value in figures.items()
+            if (match := NOISE_TOTAL.match(name)) and not NOISE_PART.search(name)}
+
+
+# The kit gives a fully-on nfet_g5v0d10v5 nan thermal noise. Those in the measurement path
+# are replaced by 4kT Ron; the others drive the gates of open switches and are left out and listed.
+FIVE_VOLT_DEVICE = r"nfet_g5v0d10v5$"
+
+
+def noise_estimate(terms, replacements):
+    """Total output noise with each matched switch term replaced.
+
+    terms: rms output noise of every device from ngspice's summary; replacements:
+    label -> (pattern, rms). Fails on nan outside a 5 V device, on a switch that no
+    term matches, and on a negative total.
+    """
+    raw_power = 0.0
+    left_out = []
+    for name, value in terms.items():
+        if not math.isfinite(value):
+            if any(re.search(pattern, name) for pattern, _ in replacements.values()):
+                continue
+            if re.search(FIVE_VOLT_DEVICE, name):
+                left_out.append(name)
+                continue
+            raise BenchError(f"noise term {name} is not finite")
+        raw_power += value * abs(value)
+    corrected_power = raw_power
+    raw_terms = {}
+    for label, (pattern, rms) in replacements.items():
+        matched = [value for name, value in terms.items() if re.search(pattern, name)]
+        if not matched:
+            raise BenchError(f"no noise term matches the switch {label}")
+        if not math.isfinite(rms) or rms < 0:
+            raise BenchError(f"replacement of {label} is not a finite positive rms")
+        raw = sum(value * abs(value) for value in matched if math.isfinite(value))
+        raw_terms[label] = raw if all(math.isfinite(value) for value in matched) else math.nan
+        corrected_power += rms ** 2 - (raw if math.isfinite(raw) else 0.0)
+    if not math.isfinite(corrected_power) or corrected_power < 0 or raw_power < 0:
+        raise BenchError("noise total is negative or not finite")
+    return {
+        "raw_output": math.sqrt(raw_power),
+        "output": math.sqrt(corrected_power),
+        "switch_raw": {label: math.copysign(math.sqrt(abs(value)), value) for label, value in raw_terms.items()},
+        "switch_corrected": {label: rms for label, (_, rms) in replacements.items()},
+        "left_out": left_out,
+    }
+
+
+def phase_parameters(log):
+    figures = read_figures(log)
+    before, gap, after = require(figures, ["vc_before", "vc_gap", "vc_after"], log)
+    return before, gap, after
+
+
+def channel_figures(folder):
+    table = read_table(os.path.join(folder, "channel.txt"))
+    if "time" not in table:
+        raise BenchError("channel.txt has no time column")
+
+    def residual(tick):
+        time = FIRST_CATHODIC + tick * model.TICK
+        if not table["time"][0] <= time <= table["time"][-1]:
+            raise BenchError(f"channel.txt ends before tick {tick}")
+        return float(np.interp(time, table["time"], table["v(e)"]) - np.interp(time, table["time"], table["v(ret)"]))
+
+    time = FIRST_CATHODIC + 60.5 * model.TICK
+    half = np.interp(time, table["time"], table["v(vddd)"]) / 2
+    bits = [np.interp(time, table["time"], table[f"v(q{bit})"]) > half for bit in (2, 1, 0)]
+    return residual(READ_TICK), residual(END_TICK), 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+def environment_settings():
+    settings = {}
+    for key, name in (("folder", "SIGNOFF_DIR"), ("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST")):
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set; run this through signoff")
+        settings[key] = value
+    with open(settings["header"]) as handle:
+        text = handle.read()
+    for key in ("vdd", "vhv"):
+        match = re.search(rf"^\.param\s+{key}\s*=\s*(\S+)", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise BenchError(f"{settings['header']}: no parameter {key}")
+        settings[key] = float(match.group(1))
+    match = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"{settings['header']}: no temperature")
+    settings["temp"] = float(match.group(1))
+    return settings
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    try:
+        environment = environment_settings()
+        folder = environment["folder"]
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+
+        # BLOCK RUNS
+        sink_figures, sink = sink_parameters(folder, simulate(folder, "model_sink", sink_deck(environment)))
+        before, gap, after = phase_parameters(simulate(folder, "model_phase", phase_deck(environment)))
+        chain = chain_parameters(folder, simulate(folder, "model_chain", chain_deck(environment)),
+                                 environment["temp"], sink_figures["r_short_ohm"])
+        parameters = {
+            "corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "vhv": environment["vhv"], "vdd": environment["vdd"], "temp": environment["temp"],
+            "r_top_ohm": sink_figures["r_top_ohm"], "r_short_ohm": sink_figures["r_short_ohm"],
+            "sink": sink,
+            "i_high": [sink_figures[f"i_high_c{code}_ua"] * 1e-6 for code in range(1, 8)],
+            "i_low": [sink_figures[f"i_low_c{code}_ua"] * 1e-6 for code in range(1, 8)],
+            "i_or_high": sink_figures["i_or_high_ua"] * 1e-6, "i_pm_high": sink_figures["i_pm_high_ua"] * 1e-6,
+            "i_or_low": sink_figures["i_or_low_ua"] * 1e-6, "i_pm_low": sink_figures["i_pm_low_ua"] * 1e-6,
+            "chain": {key: chain[key] for key in ("gain", "opamp_offset", "drain_current", "drain_conductance",
+                                                  "taps", "mid")} | {"preamp_offset": 0.0, "stored": True},
+            "noise_rms": chain["output"] / chain["gain"],
+            "phase": {"before": before, "gap": gap, "after": after},
+        }
+
+        # PHASE MISMATCH
+        # The share of the pulse's net charge that the sink curves do not explain, taken from
+        # the output stage's own pulse at the nominal load.
+        channel = model.Channel.from_parameters(parameters)
+        load = model.Load()
+        target = model.dac_current(channel, 7, True)
+        curve_only, _ = model.phase_charge(channel, before, target, model.PHASE_TIME, load, False)
+        curve_only, _ = model.phase_charge(channel, curve_only, target, model.PHASE_TIME, load, True)
+        parameters["mismatch"] = (after - curve_only) * load.capacitance / (target * model.PHASE_TIME)
+        with open(os.path.join(folder, "params.json"), "w") as handle:
+            json.dump(parameters, handle, indent=1)
+        channel = model.Channel.from_parameters(parameters)
+
+        # MODEL AGAINST TRANSISTORS
+        record, _ = model.cycle(channel, 0.0, 7, True, load)
+        simulate(folder, "model_channel", channel_deck(environment))
+        read, end, code = channel_figures(folder)
+
+        figures = {
+            "agree_mv": abs(record.read - read) * 1e3,
+            "end_diff_mv": (record.end - end) * 1e3,
+            "res_model_mv": record.read * 1e3,
+            "res_transistor_mv": read * 1e3,
+            "end_model_mv": record.end * 1e3,
+            "end_transistor_mv": end * 1e3,
+            "code_model": record.code,
+            "code_transistor": code,
+            "mismatch_pct": parameters["mismatch"] * 100,
+            "pulse_net_mv": (after - before) * 1e3,
+        }
+        figures.update({f"i_high_c{code}_ua": sink_figures[f"i_high_c{code}_ua"] for code in range(1, 8)})
+        figures.update({f"i_low_c{code}_ua": sink_figures[f"i_low_c{code}_ua"] for code in range(1, 8)})
+        figures.update({name: sink_figures[name] for name in ("i_or_high_ua", "i_pm_high_ua", "i_or_low_ua",
+                                                                "i_pm_low_ua", "r_top_ohm", "r_short_ohm")})
+        figures.update({
+            "chain_gain": chain["gain"],
+            "opamp_offset_mv": chain["opamp_offset"] * 1e3,
+            "drain_na": chain["drain_current"] * 1e9,
+            "preamp_imbalance_mv": chain["preamp_imbalance"] * 1e3,
+        })
+        figures.update({f"thr{number}_mv": level * 1e3 for number, level in enumerate(channel.thresholds, start=1)})
+        figures.update({
+            "noise_raw_uv": chain["raw_output"] / chain["gain"] * 1e6,
+            "noise_rms_uv": parameters["noise_rms"] * 1e6,
+        })
+        notes = []
+        for label in chain["switch_raw"]:
+            raw = chain["switch_raw"][label]
+            if math.isfinite(raw):
+                figures[f"noise_{label}_raw_uv"] = raw / chain["gain"] * 1e6
+            else:
+                notes.append(f"the raw noise term of the {label.replace('_', ' ')} switch is nan")
+            figures[f"noise_{label}_uv"] = chain["switch_corrected"][label] / chain["gain"] * 1e6
+        figures["noise_left_out"] = len(chain["left_out"])
+        notes += [f"noise term left out, nan from a 5 V device outside the path: {name}" for name in chain["left_out"]]
+        print_figures(figures)
+        for note in notes:
+            print(note)
+        print("noise_rms_uv is an estimate from .noise of the subtractor, referred to the electrode, "
+              "with each 5 V switch taken as 4kT Ron from its operating point")
+    except (BenchError, model.ModelError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
