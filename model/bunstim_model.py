@@ -5,7 +5,7 @@ import math
 import os
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -50,10 +50,12 @@ class Channel:
     regulation_current: dict  # by range, True for high
     modulation_current: dict
     mismatch: float  # net charge as a share of the phase charge, beyond the sink curves
+    mismatch_charge: float  # and the fixed part of it, coulombs
     drain_current: float  # drawn by the subtractor through STIM, at zero residual
     drain_conductance: float
     thresholds: list  # residual thresholds 1 to 7, volts
     noise_rms: float
+    tables: dict = field(default_factory=dict, repr=False)  # sink tables by current, load and phase
 
     @classmethod
     def from_parameters(cls, parameters):
@@ -73,6 +75,7 @@ class Channel:
                 regulation_current={True: float(parameters["i_or_high"]), False: float(parameters["i_or_low"])},
                 modulation_current={True: float(parameters["i_pm_high"]), False: float(parameters["i_pm_low"])},
                 mismatch=float(parameters.get("mismatch", 0.0)),
+                mismatch_charge=float(parameters.get("mismatch_charge", 0.0)),
                 drain_current=float(chain["drain_current"]),
                 drain_conductance=float(chain["drain_conductance"]),
                 thresholds=thresholds(chain["taps"], chain["mid"], chain["gain"], chain["opamp_offset"],
@@ -83,7 +86,8 @@ class Channel:
             raise ModelError(f"parameters: {error!r}") from None
         if len(channel.high_currents) != 8 or len(channel.low_currents) != 8:
             raise ModelError("parameters: seven code currents a range are needed")
-        values = [channel.vhv, channel.r_top, channel.r_short, channel.mismatch, channel.drain_current,
+        values = [channel.vhv, channel.r_top, channel.r_short, channel.mismatch, channel.mismatch_charge,
+                  channel.drain_current,
                   channel.noise_rms, *channel.high_currents, *channel.low_currents, *channel.thresholds]
         if not all(math.isfinite(value) for value in values) or not np.all(np.isfinite(channel.sink_cathodic)):
             raise ModelError("parameters: a value is not finite")
@@ -131,7 +135,10 @@ def phase_charge(channel, residual, target, duration, load, anodic):
     """
     if target <= 0:
         return residual, 1.0
-    residuals, currents = _table(channel, target, load, anodic)
+    key = (target, load.resistance, anodic)
+    if key not in channel.tables:
+        channel.tables[key] = sink_table(channel, target, load, anodic)
+    residuals, currents = channel.tables[key]
     sign = 1.0 if anodic else -1.0
     step = duration / STEPS
     lowest = 1.0
@@ -143,19 +150,9 @@ def phase_charge(channel, residual, target, duration, load, anodic):
     return residual, lowest
 
 
-_TABLES = {}
-
-
-def _table(channel, target, load, anodic):
-    key = (id(channel), target, load.resistance, anodic)
-    if key not in _TABLES:
-        _TABLES[key] = sink_table(channel, target, load, anodic)
-    return _TABLES[key]
-
-
 def phase_mismatch(channel, target, load):
-    """dVc = m I_target T_phase / C: net charge of a pulse beyond what the sink curves give."""
-    return channel.mismatch * target * PHASE_TIME / load.capacitance
+    """dVc = (Q_0 + m I_target T_phase) / C: net charge of a pulse beyond what the sink curves give."""
+    return (channel.mismatch_charge + channel.mismatch * target * PHASE_TIME) / load.capacitance
 
 
 # MEASUREMENT

@@ -104,6 +104,11 @@ class Phases(unittest.TestCase):
         channel = ideal_channel(mismatch=0.002)
         self.assertAlmostEqual(model.phase_mismatch(channel, 1.4e-3, model.Load()), 2.8e-3, places=9)
 
+    def test_fixed_mismatch_charge_does_not_scale(self):
+        channel = ideal_channel(mismatch=0.001, mismatch_charge=5e-12)
+        self.assertAlmostEqual(model.phase_mismatch(channel, 1.4e-3, model.Load()), 1.9e-3, places=9)
+        self.assertAlmostEqual(model.phase_mismatch(channel, 0.2e-3, model.Load()), 0.7e-3, places=9)
+
     def test_chain_drain_charges_the_electrode(self):
         channel = ideal_channel()
         channel.drain_current = 1e-6

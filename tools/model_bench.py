@@ -18,6 +18,7 @@ READ_TICK = 59.5
 END_TICK = 89.5
 CURVE_VOLTAGE = 2.5
 NOISE_BAND = (50e3, 100e6)
+PREAMP_DEVICE = "msky130_fd_pr__nfet_01v8_lvt"  # the preamplifier's input pair
 
 # Same settings as signoff's own runs; the command bench runs ngspice itself.
 SPICEINIT = """set num_threads=1
@@ -197,9 +198,9 @@ def sink_deck(environment):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def phase_deck(environment):
-    return (header(environment, "bunstim model: one pulse of the output stage, high range, code 111")
-            + ".param high_range=1 code=7\n"
+def phase_deck(environment, code):
+    return (header(environment, f"bunstim model: one pulse of the output stage, high range, code {code:03b}")
+            + f".param high_range=1 code={code}\n"
             + f".include {ROOT}/benches/output_harness.spice\n"
             + f".include {ROOT}/model/phase.spice\n.end\n")
 
@@ -225,7 +226,9 @@ def chain_deck(environment):
                'echo "v_stim = $&v(stim)"', 'echo "v_es = $&v(xsub.xnet.es)"', 'echo "v_inn = $&v(xsub.inn)"',
                'echo "v_ret = $&v(ret)"', 'echo "v_er = $&v(xsub.xnet.er)"', 'echo "v_inp = $&v(xsub.inp)"',
                'echo "v_vcm = $&v(xsub.xnet.vcm)"', 'echo "v_mid = $&v(mid)"',
-               'echo "v_pa = $&v(xcmp.pa)"', 'echo "v_pb = $&v(xcmp.pb)"']
+               'echo "v_pa = $&v(xcmp.pa)"', 'echo "v_pb = $&v(xcmp.pb)"',
+               f"let preamp_gm = @m.xcmp.xm1.{PREAMP_DEVICE}[gm]", f"let preamp_id = @m.xcmp.xm1.{PREAMP_DEVICE}[id]",
+               'echo "preamp_gm = $&preamp_gm"', 'echo "preamp_id = $&preamp_id"']
 
     # taps with the comparator comparing, since its store switch ties TAP to MID
     control.append(f"alter vstore dc = {vdd:g}")
@@ -271,7 +274,7 @@ def sink_parameters(folder, log):
     }
 
 
-def chain_parameters(folder, log, temperature, r_short):
+def chain_parameters(folder, log, temperature, vdd, r_short):
     figures = read_figures(log)
     table = read_table(os.path.join(folder, "chain_dc.txt"))
     residual, output, drain = (list(table.values())[index] for index in range(3))
@@ -281,6 +284,9 @@ def chain_parameters(folder, log, temperature, r_short):
     v_stim, v_es, v_inn, v_ret, v_er, v_inp, v_vcm, v_mid, v_pa, v_pb = require(
         figures, ["v_stim", "v_es", "v_inn", "v_ret", "v_er", "v_inp", "v_vcm", "v_mid", "v_pa", "v_pb"], log)
     opamp_offset = v_inp - v_inn
+    preamp_gm, preamp_id = require(figures, ["preamp_gm", "preamp_id"], log)
+    preamp_gain = preamp_gm * (vdd - v_pa) / preamp_id
+    preamp_offset = (v_pb - v_pa) / preamp_gain
     drain_current = float(np.interp(0.0, residual, drain))
     drain_conductance = float(np.polyfit(residual, drain, 1)[0])
 
@@ -303,7 +309,7 @@ def chain_parameters(folder, log, temperature, r_short):
     noise = noise_estimate(terms, replacements)
     noise.update({"gain": gain, "opamp_offset": opamp_offset, "drain_current": drain_current,
                   "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid, "vcm": v_vcm,
-                  "preamp_imbalance": v_pa - v_pb})
+                  "preamp_gain": preamp_gain, "preamp_offset": preamp_offset})
     return noise
 
 
@@ -436,9 +442,10 @@ def main():
 
         # BLOCK RUNS
         sink_figures, sink = sink_parameters(folder, simulate(folder, "model_sink", sink_deck(environment)))
-        before, gap, after = phase_parameters(simulate(folder, "model_phase", phase_deck(environment)))
+        pulses = {code: phase_parameters(simulate(folder, f"model_phase_c{code}", phase_deck(environment, code)))
+                  for code in (7, 1)}
         chain = chain_parameters(folder, simulate(folder, "model_chain", chain_deck(environment)),
-                                 environment["temp"], sink_figures["r_short_ohm"])
+                                 environment["temp"], environment["vdd"], sink_figures["r_short_ohm"])
         parameters = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vhv": environment["vhv"], "vdd": environment["vdd"], "temp": environment["temp"],
@@ -448,21 +455,26 @@ def main():
             "i_low": [sink_figures[f"i_low_c{code}_ua"] * 1e-6 for code in range(1, 8)],
             "i_or_high": sink_figures["i_or_high_ua"] * 1e-6, "i_pm_high": sink_figures["i_pm_high_ua"] * 1e-6,
             "i_or_low": sink_figures["i_or_low_ua"] * 1e-6, "i_pm_low": sink_figures["i_pm_low_ua"] * 1e-6,
-            "chain": {key: chain[key] for key in ("gain", "opamp_offset", "drain_current", "drain_conductance",
-                                                  "taps", "mid")} | {"preamp_offset": 0.0, "stored": True},
+            "chain": {key: chain[key] for key in ("gain", "opamp_offset", "preamp_offset", "drain_current",
+                                                  "drain_conductance", "taps", "mid")} | {"stored": True},
             "noise_rms": chain["output"] / chain["gain"],
-            "phase": {"before": before, "gap": gap, "after": after},
+            "phase": {f"c{code}": dict(zip(("before", "gap", "after"), values)) for code, values in pulses.items()},
         }
 
         # PHASE MISMATCH
-        # The share of the pulse's net charge that the sink curves do not explain, taken from
-        # the output stage's own pulse at the nominal load.
+        # The net charge of the output stage's own pulses at codes 111 and 001 that the sink
+        # curves do not explain, split into a fixed charge and a share of the phase charge.
         channel = model.Channel.from_parameters(parameters)
         load = model.Load()
-        target = model.dac_current(channel, 7, True)
-        curve_only, _ = model.phase_charge(channel, before, target, model.PHASE_TIME, load, False)
-        curve_only, _ = model.phase_charge(channel, curve_only, target, model.PHASE_TIME, load, True)
-        parameters["mismatch"] = (after - curve_only) * load.capacitance / (target * model.PHASE_TIME)
+        unexplained = {}
+        for code, (before, _, after) in pulses.items():
+            target = model.dac_current(channel, code, True)
+            curve_only, _ = model.phase_charge(channel, before, target, model.PHASE_TIME, load, False)
+            curve_only, _ = model.phase_charge(channel, curve_only, target, model.PHASE_TIME, load, True)
+            unexplained[code] = ((after - curve_only) * load.capacitance, target * model.PHASE_TIME)
+        (net_full, charge_full), (net_unit, charge_unit) = unexplained[7], unexplained[1]
+        parameters["mismatch"] = (net_full - net_unit) / (charge_full - charge_unit)
+        parameters["mismatch_charge"] = net_full - parameters["mismatch"] * charge_full
         with open(os.path.join(folder, "params.json"), "w") as handle:
             json.dump(parameters, handle, indent=1)
         channel = model.Channel.from_parameters(parameters)
@@ -482,7 +494,9 @@ def main():
             "code_model": record.code,
             "code_transistor": code,
             "mismatch_pct": parameters["mismatch"] * 100,
-            "pulse_net_mv": (after - before) * 1e3,
+            "mismatch_fixed_pc": parameters["mismatch_charge"] * 1e12,
+            "pulse_net_mv": (pulses[7][2] - pulses[7][0]) * 1e3,
+            "pulse_net_c1_mv": (pulses[1][2] - pulses[1][0]) * 1e3,
         }
         figures.update({f"i_high_c{code}_ua": sink_figures[f"i_high_c{code}_ua"] for code in range(1, 8)})
         figures.update({f"i_low_c{code}_ua": sink_figures[f"i_low_c{code}_ua"] for code in range(1, 8)})
@@ -492,7 +506,8 @@ def main():
             "chain_gain": chain["gain"],
             "opamp_offset_mv": chain["opamp_offset"] * 1e3,
             "drain_na": chain["drain_current"] * 1e9,
-            "preamp_imbalance_mv": chain["preamp_imbalance"] * 1e3,
+            "preamp_gain": chain["preamp_gain"],
+            "preamp_offset_mv": chain["preamp_offset"] * 1e3,
         })
         figures.update({f"thr{number}_mv": level * 1e3 for number, level in enumerate(channel.thresholds, start=1)})
         figures.update({
