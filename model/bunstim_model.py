@@ -89,7 +89,10 @@ class Channel:
         values = [channel.vhv, channel.r_top, channel.r_short, channel.mismatch, channel.mismatch_charge,
                   channel.drain_current,
                   channel.noise_rms, *channel.high_currents, *channel.low_currents, *channel.thresholds]
-        if not all(math.isfinite(value) for value in values) or not np.all(np.isfinite(channel.sink_cathodic)):
+        if not len(channel.sink_voltage) == len(channel.sink_cathodic) == len(channel.sink_anodic) >= 2:
+            raise ModelError("parameters: the sink curves differ in length")
+        curves = np.concatenate([channel.sink_voltage, channel.sink_cathodic, channel.sink_anodic])
+        if not all(math.isfinite(value) for value in values) or not np.all(np.isfinite(curves)):
             raise ModelError("parameters: a value is not finite")
         if channel.noise_rms < 0:
             raise ModelError("parameters: negative noise")
