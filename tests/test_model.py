@@ -249,8 +249,15 @@ class Noise(unittest.TestCase):
         with self.assertRaises(model_bench.BenchError):
             model_bench.noise_estimate(terms, {"switch": (r"m\.xnothing\.", 1e-9)})
 
+    def test_sections_keep_the_two_summaries_apart(self):
+        subtractor = model_bench.noise_terms(model_bench.read_figures(case("model_chain.log"), "subtractor"))
+        preamplifier = model_bench.noise_terms(model_bench.read_figures(case("model_chain.log"), "preamplifier"))
+        self.assertIn("m.xbr.xms[0].msky130_fd_pr__nfet_g5v0d10v5", subtractor)
+        self.assertNotIn("m.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt", subtractor)
+        self.assertEqual(list(preamplifier), ["m.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"])
+
     def test_summary_names(self):
-        figures = model_bench.read_figures(case("model_chain.log"))
+        figures = model_bench.read_figures(case("model_chain.log"), "subtractor")
         terms = model_bench.noise_terms(figures)
         self.assertIn("m.xbr.xms[0].msky130_fd_pr__nfet_g5v0d10v5", terms)
         self.assertIn("r.xsub.xnet.xr1s[0].x0.rbody", terms)

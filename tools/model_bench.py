@@ -60,15 +60,20 @@ def read_table(path):
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.\[\]()#-]*)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(path):
-    """Every 'name = number' line of a log; a later line overrides an earlier one."""
+def read_figures(path, section=None):
+    """Every 'name = number' line of a log, or of the lines after 'section NAME' up to the next
+    section; a later line overrides an earlier one."""
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such log")
     figures = {}
+    inside = section is None
     with open(path, errors="replace") as handle:
         for line in handle:
+            if line.startswith("section "):
+                inside = section is None or line.split(None, 1)[1].strip() == section
+                continue
             match = FIGURE.match(line)
-            if not match:
+            if not inside or not match:
                 continue
             try:
                 figures[match.group(1).lower()] = float(match.group(2))
@@ -236,8 +241,11 @@ def chain_deck(environment):
         control += [f"alter v{tap.lower()} dc = {vdd:g}", "op", f'echo "v_tap{number} = $&v(tap)"',
                     f"alter v{tap.lower()} dc = 0"]
     control.append("alter vstore dc = 0")
-    control += [f"noise v(sub) vres dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g} 1", "print all",
-                "alter @iinj[acmag] = 1", f"ac dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+    band = f"dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
+    control += ['echo "section subtractor"', f"noise v(sub) vres {band} 1", "print all",
+                'echo "section preamplifier"', f"noise v(xcmp.pa, xcmp.pb) vres {band} 1", "print all",
+                'echo "section end"',
+                "alter @iinj[acmag] = 1", f"ac {band}",
                 "let transimpedance = mag(v(sub))", "wrdata chain_ret_ac.txt transimpedance"]
     return (header(environment, "bunstim model: measurement chain at DC, noise and RET injection")
             + "\n".join(text) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
@@ -290,8 +298,9 @@ def chain_parameters(folder, log, temperature, vdd, r_short):
     drain_current = float(np.interp(0.0, residual, drain))
     drain_conductance = float(np.polyfit(residual, drain, 1)[0])
 
-    terms = noise_terms(figures)
-    if not terms:
+    terms = noise_terms(read_figures(log, "subtractor"))
+    preamp_terms = noise_terms(read_figures(log, "preamplifier"))
+    if not terms or not preamp_terms:
         raise BenchError(f"{log}: no noise terms")
     ac = read_table(os.path.join(folder, "chain_ret_ac.txt"))
     frequency, transimpedance = (list(ac.values())[index] for index in range(2))
@@ -307,6 +316,12 @@ def chain_parameters(folder, log, temperature, vdd, r_short):
         replacements[label] = (switch, series_switch_noise(string_terms, ratio))
     replacements["ret_short"] = (r"xbr\.xms\[0\]\.", shunt_switch_noise(kt4, r_short, frequency, transimpedance))
     noise = noise_estimate(terms, replacements)
+
+    # The preamplifier is read while it stores, with both inputs on MID, which holds the
+    # subtractor's noise off it and adds that of the store switches.
+    preamp = noise_estimate(preamp_terms, {})
+    noise["preamp_output"] = preamp["output"]
+    noise["left_out"] += [name for name in preamp["left_out"] if name not in noise["left_out"]]
     noise.update({"gain": gain, "opamp_offset": opamp_offset, "drain_current": drain_current,
                   "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid, "vcm": v_vcm,
                   "preamp_gain": preamp_gain, "preamp_offset": preamp_offset})
@@ -457,7 +472,7 @@ def main():
             "i_or_low": sink_figures["i_or_low_ua"] * 1e-6, "i_pm_low": sink_figures["i_pm_low_ua"] * 1e-6,
             "chain": {key: chain[key] for key in ("gain", "opamp_offset", "preamp_offset", "drain_current",
                                                   "drain_conductance", "taps", "mid")} | {"stored": True},
-            "noise_rms": chain["output"] / chain["gain"],
+            "noise_rms": math.hypot(chain["output"], chain["preamp_output"] / chain["preamp_gain"]) / chain["gain"],
             "phase": {f"c{code}": dict(zip(("before", "gap", "after"), values)) for code, values in pulses.items()},
         }
 
@@ -511,7 +526,10 @@ def main():
         })
         figures.update({f"thr{number}_mv": level * 1e3 for number, level in enumerate(channel.thresholds, start=1)})
         figures.update({
-            "noise_raw_uv": chain["raw_output"] / chain["gain"] * 1e6,
+            "noise_raw_uv": math.hypot(chain["raw_output"], chain["preamp_output"] / chain["preamp_gain"])
+            / chain["gain"] * 1e6,
+            "noise_subtractor_uv": chain["output"] / chain["gain"] * 1e6,
+            "noise_preamp_uv": chain["preamp_output"] / chain["preamp_gain"] / chain["gain"] * 1e6,
             "noise_rms_uv": parameters["noise_rms"] * 1e6,
         })
         notes = []
@@ -527,8 +545,8 @@ def main():
         print_figures(figures)
         for note in notes:
             print(note)
-        print("noise_rms_uv is an estimate from .noise of the subtractor, referred to the electrode, "
-              "with each 5 V switch taken as 4kT Ron from its operating point")
+        print("noise_rms_uv is an estimate from .noise of the subtractor and the comparator's preamplifier, "
+              "referred to the electrode, with each 5 V switch in the path taken as 4kT Ron from its operating point")
     except (BenchError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
