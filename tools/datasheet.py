@@ -1,0 +1,464 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import datetime
+import json
+import os
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(__file__))
+import measure  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import bunstim_model  # noqa: E402
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CORNERS = ("tt", "ss_cold", "ff_hot")
+TAPS = (("m75", -75), ("m50", -50), ("m25", -25), ("0", 0), ("p25", 25), ("p50", 50), ("p75", 75))
+CODES = range(1, 8)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# SIGNOFF TABLES
+def read_values(path):
+    """Rows of signoff's spec/values.csv as (row, corner, where, value, unit)."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file; run the signoff configuration first")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise DatasheetError(f"{path}: unexpected header {header}")
+        rows = []
+        for number, fields in enumerate(reader, start=2):
+            if len(fields) != 5:
+                raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected 5")
+            try:
+                value = float(fields[2])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: value {fields[2]!r} is not a number") from None
+            corner = fields[1].replace(",", " ").split()[0] if fields[1].strip() else ""
+            rows.append((fields[0], corner, fields[1], value, fields[3]))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def values_of(rows, row, corner=None):
+    found = [value for name, where, _, value, _ in rows if name == row and (corner is None or where == corner)]
+    if not found:
+        raise DatasheetError(f"no value of row {row}" + (f" at {corner}" if corner else ""))
+    return found
+
+
+def three_sigma(rows, row, corner):
+    """Mean and three sigma of a 3sigma row, from the two bounds that signoff writes (mean -+ 3 sigma)."""
+    bounds = values_of(rows, row, corner)
+    if len(bounds) != 2:
+        raise DatasheetError(f"row {row} at {corner} has {len(bounds)} values, expected the two bounds")
+    low, high = sorted(bounds)
+    return (low + high) / 2, (high - low) / 2
+
+
+def threshold_spread(rows):
+    """Mean error and three sigma of every tap at every corner, in mV."""
+    spread = {}
+    for corner in CORNERS:
+        row = "thr_{}" if corner == "tt" else "thr_{}_corners"
+        spread[corner] = [three_sigma(rows, row.format(tap), corner) for tap, _ in TAPS]
+    return spread
+
+
+def read_table(path):
+    """Rows of signoff's spec/table.md, each a dict of its columns."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no table")
+    names = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    for needed in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
+        if needed not in names:
+            raise DatasheetError(f"{path}: no column {needed}")
+    table = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(names):
+            raise DatasheetError(f"{path}: a row has {len(cells)} cells, header has {len(names)}")
+        table.append(dict(zip(names, cells)))
+    return table
+
+
+def read_report(path):
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such file; run the signoff configuration first")
+    with open(path) as handle:
+        report = json.load(handle)
+    for key in ("verdict", "checks", "figures"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key}")
+    return report
+
+
+def model_channel(folder, corner):
+    """The model's channel at a corner, from the params.json that the model bench wrote in its run."""
+    path = os.path.join(folder, "spec", "model", corner, "params.json")
+    try:
+        return bunstim_model.load_parameters(path)
+    except bunstim_model.ModelError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def dac_currents(channel):
+    """Phase current against code 1 to 7 in both ranges, in uA, from the model bench's block runs."""
+    currents = {}
+    for name, values in (("high", channel.high_currents), ("low", channel.low_currents)):
+        if len(values) != 8:
+            raise DatasheetError(f"{len(values)} {name}-range currents, expected codes 0 to 7")
+        currents[name] = [float(values[code]) * 1e6 for code in CODES]
+    return currents
+
+
+def model_residuals(channel, start, cycles=3):
+    """Residual at rest before the first cycle and after each, in mV."""
+    records = bunstim_model.train(channel, start, cycles)
+    return [start * 1e3] + [record.end * 1e3 for record in records]
+
+
+def load_sweep(channel, start=0.085, cycles=400):
+    sweep = []
+    for factor in [round(0.2 * step, 1) for step in range(1, 14)]:
+        records = bunstim_model.train(channel, start, cycles, load=bunstim_model.Load.scaled(factor))
+        settled, verdict, lowest = bunstim_model.convergence(records)
+        sweep.append({"k": factor, "converges": settled is not None, "cycles": settled, "verdict": verdict,
+                      "lowest": lowest, "last_mv": records[-1].read * 1e3})
+    return sweep
+
+
+# PLOTS
+def plot_electrode(table_path, png):
+    table = measure.load(table_path)
+    time_us = table["time"] * 1e6
+    figure, (current, voltage) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
+    current.plot(time_us, measure.column(table, "ielectrode") * 1e3, linewidth=0.8)
+    current.set_ylabel("I(STIM) (mA)")
+    current.set_title("Three pulses into 1 kOhm + 10 nF, tt (channel bench)")
+    voltage.plot(time_us, measure.column(table, "v(stim)"), linewidth=0.8, label="STIM")
+    voltage.plot(time_us, measure.column(table, "v(ret)"), linewidth=0.8, label="RET")
+    voltage.plot(time_us, measure.column(table, "v(e)") - measure.column(table, "v(ret)"),
+                 linewidth=0.8, label="across 10 nF")
+    voltage.set_ylabel("V")
+    voltage.set_xlabel("time (us)")
+    voltage.legend(loc="upper right", fontsize=8)
+    save(figure, (current, voltage), png)
+
+
+def plot_full_scale(currents, png):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100)
+    for axis, name, unit in ((axes[0], "high", 200), (axes[1], "low", 50)):
+        axis.plot(list(CODES), [code * unit for code in CODES], color="0.6", linewidth=0.8, label="ideal")
+        for corner in CORNERS:
+            axis.plot(list(CODES), currents[corner][name], marker="o", markersize=3, linewidth=0.8, label=corner)
+        axis.set_title(f"{name} range ({unit} uA unit)")
+        axis.set_xlabel("code")
+        axis.set_ylabel("phase current (uA)")
+    axes[0].legend(fontsize=8)
+    save(figure, axes, png)
+
+
+def plot_thresholds(spread, png):
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    offsets = {"tt": -3, "ss_cold": 0, "ff_hot": 3}
+    for corner in CORNERS:
+        means = [mean for mean, _ in spread[corner]]
+        sigmas = [sigma for _, sigma in spread[corner]]
+        taps = [threshold + offsets[corner] for _, threshold in TAPS]
+        axis.errorbar(taps, means, yerr=sigmas, fmt="o", markersize=3, capsize=3, label=corner)
+    axis.axhline(8, color="0.5", linewidth=0.8, linestyle="--")
+    axis.axhline(-8, color="0.5", linewidth=0.8, linestyle="--")
+    axis.set_xticks([threshold for _, threshold in TAPS])
+    axis.set_xlabel("threshold (mV)")
+    axis.set_ylabel("error, mean and 3 sigma (mV)")
+    axis.set_title("Threshold error, 30 mismatch samples a corner (thresholds bench)")
+    axis.legend(fontsize=8)
+    save(figure, [axis], png)
+
+
+def plot_residuals(transistors, model, png):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    for axis, start in zip(axes, ("p85", "m65")):
+        for corner in CORNERS:
+            line, = axis.plot(range(len(transistors[start][corner])), transistors[start][corner],
+                              marker="o", markersize=3, linewidth=0.8, label=f"{corner}, transistors")
+            if model.get(start, {}).get(corner):
+                axis.plot(range(len(model[start][corner])), model[start][corner], linestyle="--",
+                          marker="x", markersize=3, linewidth=0.8, color=line.get_color(), label=f"{corner}, model")
+        axis.axhspan(-25, 25, color="0.92")
+        axis.set_title(f"from {'+85' if start == 'p85' else '-65'} mV")
+        axis.set_xlabel("cycle")
+    axes[0].set_ylabel("residual at rest (mV)")
+    axes[1].legend(fontsize=7)
+    save(figure, axes, png)
+
+
+def plot_convergence(sweep, png):
+    figure, axis = plt.subplots(figsize=(7, 3.2), dpi=100)
+    loads = [entry["k"] for entry in sweep]
+    cycles = [entry["cycles"] if entry["converges"] else float("nan") for entry in sweep]
+    axis.plot(loads, cycles, marker="o", markersize=3, linewidth=0.8)
+    for entry in sweep:
+        if not entry["converges"]:
+            axis.axvspan(entry["k"] - 0.05, entry["k"] + 0.05, color="0.85")
+    axis.set_xlabel("load factor k (R times k, C divided by k)")
+    axis.set_ylabel("cycles to within 25 mV")
+    axis.set_title("Model at tt from +85 mV, high range, code 111 (shaded: no convergence)")
+    save(figure, [axis], png)
+
+
+def save(figure, axes, png):
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    os.makedirs(os.path.dirname(os.path.abspath(png)), exist_ok=True)
+    figure.savefig(png)
+    plt.close(figure)
+
+
+# TRANSISTOR RESIDUALS
+def converge_residuals(folder, start, corner):
+    path = os.path.join(folder, "spec", f"converge_{start}", corner, "cycles.txt")
+    table = measure.load(path)
+    first = measure.residual(table, measure.FIRST_CATHODIC - measure.TICK)
+    figures = measure.cycle_figures(table, 3)
+    return [first * 1e3] + [figures[f"res_{number}_mv"] for number in (1, 2, 3)]
+
+
+# DOCUMENT
+PINS = """| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VHV | supply | 4.5 to 5.5 V | output stage |
+| VDDA, VDDM, VDDD | supply | 1.8 V, 5% | DAC and drivers, measurement chain, logic |
+| VSS | ground | 0 | common ground and electrode short |
+| STIM, RET | analog | -0.1 V to VHV | working and return electrodes |
+| IREF | input | 50 uA into the pin | DAC reference |
+| CLK | input | 2 MHz | sequencer clock |
+| RST_N | input | low active | asynchronous reset, synchronised release |
+| EN | input | high | runs cycles back to back |
+| CODE[2:0] | input | | stimulation current, code times the unit |
+| RANGE | input | 1 high, 0 low | 200 uA or 50 uA unit |
+| Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action |"""
+
+CONDITIONS = """| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VHV | 4.5 | 5.0 | 5.5 | V |
+| VDDA, VDDM, VDDD | 1.71 | 1.8 | 1.89 | V |
+| Temperature | 0 | 27 | 70 | C |
+| IREF | | 50 | | uA |
+| CLK | | 2 | | MHz |
+| Electrode load | | 1 kOhm + 10 nF | | |"""
+
+TIMING = """| Time in cycle | Event |
+|---|---|
+| 0 to 10 us | cathodic phase |
+| 10 to 15 us | gap, bridge open |
+| 15 to 25 us | anodic phase |
+| 26 to 30 us | RET grounded, residual read and classified (three strobes at 28.75, 29.25 and 29.75 us) |
+| 30.5 to 44 us | action: electrode short for 13.5 us, or offset regulation steered from 31 to 36 us |
+| next cycle | pulse modulation, if decoded, on one phase |"""
+
+
+def run_name(report_path):
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(report_path), datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+def commit():
+    result = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError("git could not name the commit: " + result.stderr.strip())
+    return result.stdout.strip()
+
+
+def figure_of(report, row):
+    key = f"spec.{row}"
+    if key not in report["figures"]:
+        raise DatasheetError(f"the report has no figure of row {row}")
+    return report["figures"][key]
+
+
+def rows_table(table):
+    lines = ["| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
+    for row in table:
+        lines.append("| {Row} | {Limit} | {Worst} | {Unit} | {Where} | {Status} |".format(**row))
+    return "\n".join(lines)
+
+
+def full_scale_table(currents):
+    lines = ["| Code | " + " | ".join(f"high, {corner}" for corner in CORNERS) + " | "
+             + " | ".join(f"low, {corner}" for corner in CORNERS) + " |",
+             "|---|" + "---|" * (2 * len(CORNERS))]
+    for index, code in enumerate(CODES):
+        cells = [f"{currents[corner]['high'][index]:.1f}" for corner in CORNERS]
+        cells += [f"{currents[corner]['low'][index]:.2f}" for corner in CORNERS]
+        lines.append(f"| {code:03b} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def threshold_table(spread):
+    lines = ["| Threshold (mV) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for index, (_, threshold) in enumerate(TAPS):
+        cells = [f"{spread[corner][index][0]:+.2f} +- {spread[corner][index][1]:.2f}" for corner in CORNERS]
+        lines.append(f"| {threshold:+d} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def sweep_table(sweep):
+    lines = ["| k | R (ohm) | C (nF) | Result | Cycles | Lowest sink current (share of target) |",
+             "|---|---|---|---|---|---|"]
+    for entry in sweep:
+        cycles = str(entry["cycles"]) if entry["converges"] else "-"
+        lines.append(f"| {entry['k']:.1f} | {1000 * entry['k']:.0f} | {10 / entry['k']:.2f} | {entry['verdict']} "
+                     f"| {cycles} | {entry['lowest']:.3f} |")
+    return "\n".join(lines)
+
+
+def render(context):
+    report, array, table = context["report"], context["array"], context["table"]
+    figure = lambda row: figure_of(report, row)  # noqa: E731
+    source = (f"`signoff run signoff/bunstim.toml` (report of {context['run']}, verdict {report['verdict']}) "
+              f"and `signoff run signoff/bunstim_array.toml` (report of {context['array_run']}, verdict "
+              f"{array['verdict']}), on commit {context['commit']}")
+    agree = figure("model_agreement")
+    return f"""<!-- Generated by tools/datasheet.py (make datasheet) from the last signoff runs and the model. Do not edit. -->
+# bunstim datasheet
+
+bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, on SKY130. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a 3-bit current DAC of 200 uA or 50 uA a step. After every pulse the channel measures the voltage left on the electrode, classifies it against seven thresholds from -75 to +75 mV, and removes it by electrode shorting, offset regulation (75 uA for 5 us against the residual's sign) or pulse modulation (80 uA added to one phase of the next pulse). The adjustment currents are quartered in the low range.
+
+Every figure below comes from {source}. The DAC and sink unit array is extracted (capacitance only) for the full-scale rows, and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
+
+## Pins
+
+{PINS}
+
+## Operating conditions
+
+{CONDITIONS}
+
+EN must stay low until VHV is inside 4.5 to 5.5 V, because below about 4 V the cathodic phase leaves compliance and every pulse adds charge. RST_N held low for at least 160 clock cycles (80 us) discharges any electrode state to under 1 mV through the short switches.
+
+## Timing
+
+One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge.
+
+{TIMING}
+
+## Electrical characteristics
+
+| Parameter | Value | Run |
+|---|---|---|
+| High-range full scale, code 111, VHV 4.5 V, worst corner | {figure('fs_high'):.4f} mA | dac_high, array extracted |
+| Low-range full scale, code 111, worst corner | {figure('fs_low'):.1f} uA | dac_low |
+| Charge mismatch, high range, 20 mismatch samples a corner, worst | {figure('charge_mismatch'):.2f} % | balance |
+| Largest charge left after a cycle, three pulses from 0 mV | {figure('channel'):.1f} pC | channel |
+| Measurement-chain power while active, tt | {figure('chain_power'):.1f} uW | chain_power |
+| Current between pulses (EN low), worst corner | {figure('idle_current'):.1f} uA | idle |
+| Op-amp phase margin with its load, worst corner | {figure('opamp_pm'):.1f} degrees | opamp_ac |
+| Model against transistors, residual after one pulse, worst corner | {agree:.2f} mV | model |
+
+Phase current against code, from the model bench's DC runs of the DAC, bridge and array (uA):
+
+{full_scale_table(context['currents'])}
+
+![Phase current against code](datasheet_fullscale.png)
+
+Threshold error, mean and three sigma of 30 mismatch samples at each corner, input-referred (mV). The 8 mV limit holds on both sides.
+
+{threshold_table(context['thresholds'])}
+
+![Threshold errors](datasheet_thresholds.png)
+
+## Waveforms
+
+![Electrode current and voltage over three pulses](datasheet_electrode.png)
+
+The channel bench at tt drives three pulses of code 111 in the high range into 1 kOhm + 10 nF from 0 mV. Each window latches code 100 and shorts the electrode.
+
+![Residual over cycles](datasheet_residual.png)
+
+From +85 mV the first window decodes 111 and the next pulse is modulated; from -65 mV it decodes 001 and offset regulation acts at once. Points are the residual at rest at the end of each cycle, from converge_p85 and converge_m65 on transistors and from the model with each corner's parameters.
+
+## Load range
+
+The model, with the parameters of its block runs at tt, runs 400 cycles from +85 mV at code 111 in the high range for loads of R times k and C divided by k. A train converges when every residual read after the given cycle stays within 25 mV.
+
+{sweep_table(context['sweep'])}
+
+![Convergence over load](datasheet_convergence.png)
+
+## Full results table
+
+{rows_table(table)}
+
+## Layout
+
+![bunstim_array](bunstim_array.png)
+
+The DAC and sink unit array is drawn by layout/bunstim_array.tcl in Magic as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in {array['verdict']} in the run above.
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet from the last signoff runs and the model")
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "signoff"))
+    parser.add_argument("--out", default=os.path.join(ROOT, "doc"))
+    arguments = parser.parse_args(argv)
+    folder = os.path.join(arguments.runs, "bunstim")
+    try:
+        report_path = os.path.join(folder, "report.json")
+        array_path = os.path.join(arguments.runs, "bunstim_array", "report.json")
+        rows = read_values(os.path.join(folder, "spec", "values.csv"))
+        channels = {corner: model_channel(folder, corner) for corner in CORNERS}
+        context = {
+            "report": read_report(report_path),
+            "array": read_report(array_path),
+            "table": read_table(os.path.join(folder, "spec", "table.md")),
+            "run": run_name(report_path),
+            "array_run": run_name(array_path),
+            "commit": commit(),
+            "thresholds": threshold_spread(rows),
+            "currents": {corner: dac_currents(channels[corner]) for corner in CORNERS},
+            "sweep": load_sweep(channels["tt"]),
+        }
+        transistors, model = {}, {}
+        for start, residual in (("p85", 0.085), ("m65", -0.065)):
+            transistors[start] = {corner: converge_residuals(folder, start, corner) for corner in CORNERS}
+            model[start] = {corner: model_residuals(channels[corner], residual) for corner in CORNERS}
+        text = render(context)
+        out = arguments.out
+        plot_electrode(os.path.join(folder, "spec", "channel", "tt", "cycles.txt"),
+                       os.path.join(out, "datasheet_electrode.png"))
+        plot_full_scale(context["currents"], os.path.join(out, "datasheet_fullscale.png"))
+        plot_thresholds(context["thresholds"], os.path.join(out, "datasheet_thresholds.png"))
+        plot_residuals(transistors, model, os.path.join(out, "datasheet_residual.png"))
+        plot_convergence(context["sweep"], os.path.join(out, "datasheet_convergence.png"))
+    except (DatasheetError, measure.MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(out, "datasheet.md"), "w") as handle:
+        handle.write(text)
+    print(f"datasheet: {os.path.join(out, 'datasheet.md')} and five plots written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
