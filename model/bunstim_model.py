@@ -49,6 +49,8 @@ class Channel:
     low_currents: list
     regulation_current: dict  # by range, True for high
     modulation_current: dict
+    modulation_share: float  # charge of a modulated phase's extra group against its DC current
+    regulation_share: float  # charge of a regulation against its DC current
     mismatch: float  # net charge as a share of the phase charge, beyond the sink curves
     mismatch_charge: float  # and the fixed part of it, coulombs
     drain_current: float  # drawn by the subtractor through STIM, at zero residual
@@ -74,6 +76,8 @@ class Channel:
                 low_currents=[0.0] + [float(value) for value in parameters["i_low"]],
                 regulation_current={True: float(parameters["i_or_high"]), False: float(parameters["i_or_low"])},
                 modulation_current={True: float(parameters["i_pm_high"]), False: float(parameters["i_pm_low"])},
+                modulation_share=float(parameters.get("modulation_share", 1.0)),
+                regulation_share=float(parameters.get("regulation_share", 1.0)),
                 mismatch=float(parameters.get("mismatch", 0.0)),
                 mismatch_charge=float(parameters.get("mismatch_charge", 0.0)),
                 drain_current=float(chain["drain_current"]),
@@ -87,6 +91,7 @@ class Channel:
         if len(channel.high_currents) != 8 or len(channel.low_currents) != 8:
             raise ModelError("parameters: seven code currents a range are needed")
         values = [channel.vhv, channel.r_top, channel.r_short, channel.mismatch, channel.mismatch_charge,
+                  channel.modulation_share, channel.regulation_share,
                   channel.drain_current,
                   channel.noise_rms, *channel.high_currents, *channel.low_currents, *channel.thresholds]
         if not len(channel.sink_voltage) == len(channel.sink_cathodic) == len(channel.sink_anodic) >= 2:
@@ -192,13 +197,22 @@ def electrode_short(residual, channel, load):
 
 
 def offset_regulation(channel, residual, code, high_range, load):
-    """dVc = -/+ I_or T_or / C, against the sign of the residual (codes 001, 010 anodic; 101, 110 cathodic)."""
+    """dVc = -/+ k I_or T_or / C, against the sign of the residual (codes 001, 010 anodic; 101, 110 cathodic).
+
+    k is the regulation share, the charge of one regulation of the output stage against
+    what its DC current gives.
+    """
     anodic = code < 4
-    return phase_charge(channel, residual, channel.regulation_current[high_range], REGULATION_TIME, load, anodic)
+    current = channel.regulation_current[high_range] * channel.regulation_share
+    return phase_charge(channel, residual, current, REGULATION_TIME, load, anodic)
 
 
 def pulse_modulation(code):
-    """Code 111 adds I_pm to the next cathodic phase and code 000 to the next anodic one."""
+    """Code 111 adds k I_pm to the next cathodic phase and code 000 to the next anodic one.
+
+    k is the modulation share, the charge that the group adds to a pulse of the output
+    stage against what its DC current gives.
+    """
     return {7: "cathodic", 0: "anodic"}.get(code)
 
 
@@ -219,7 +233,7 @@ class Cycle:
 def cycle(channel, residual, code_setting, high_range, load, owed=None, noise=0.0):
     """One 45 us cycle: cathodic, gap, anodic, window and action. Returns the cycle and the owed modulation."""
     target = dac_current(channel, code_setting, high_range)
-    extra = channel.modulation_current[high_range]
+    extra = channel.modulation_current[high_range] * channel.modulation_share
     residual, cathodic = phase_charge(channel, residual, target + extra * (owed == "cathodic"), PHASE_TIME, load, False)
     residual, anodic = phase_charge(channel, residual, target + extra * (owed == "anodic"), PHASE_TIME, load, True)
     residual += phase_mismatch(channel, target, load)

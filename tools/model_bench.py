@@ -14,9 +14,12 @@ import bunstim_model as model  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FIRST_CATHODIC = 2.25e-6  # fifth rising clock edge of the channel harness
-READ_TICK = 59.5
-END_TICK = 89.5
-CURVE_VOLTAGE = 2.5
+READ_TICK = 59.5  # the last strobe of the window
+END_TICK = 89.5  # before the next cathodic edge
+CURVE_VOLTAGE = 2.5  # code currents are taken here, inside compliance at every corner
+
+# The chain stores its offset 2.75 to 3.75 us before the strobes, which removes what is
+# slower than about 50 kHz, so the noise band starts there.
 NOISE_BAND = (50e3, 100e6)
 PREAMP_DEVICE = "msky130_fd_pr__nfet_01v8_lvt"  # the preamplifier's input pair
 
@@ -150,7 +153,7 @@ def output_stage(environment, levels):
     """Supplies, reference, control lines, H-bridge, DAC and array, at DC."""
     netlist = environment["netlist"]
     ports = subckt_ports(netlist, "bunstim_dac")
-    lines = [line for line in LINES if line.upper() in ports or line not in ("ben",)]
+    lines = [line for line in LINES if line != "ben" or "BEN" in ports]
     text = ["VHV vhv 0 {vhv}", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vdd}", "VRAIL rail 0 3.3", "IREF rail iref 50u",
             "* At DC a kit buffer only copies its input, so the lines are driven directly."]
     for line in lines:
@@ -203,11 +206,35 @@ def sink_deck(environment):
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def phase_deck(environment, code):
-    return (header(environment, f"bunstim model: one pulse of the output stage, high range, code {code:03b}")
-            + f".param high_range=1 code={code}\n"
-            + f".include {ROOT}/benches/output_harness.spice\n"
-            + f".include {ROOT}/model/phase.spice\n.end\n")
+def transient_deck(environment, title, stimulus, driven, parameters=""):
+    """The output stage through kit buffers into the nominal electrode, the lines in driven
+    fed by the stimulus file and the others held at DC."""
+    netlist = environment["netlist"]
+    ports = subckt_ports(netlist, "bunstim_dac")
+    lines = [line for line in LINES if line != "ben" or "BEN" in ports]
+    held = {"range": "{vdd}", "ben": "{vdd}"}
+    text = [parameters, "VHV vhv 0 {vhv}", "VDDA vdda 0 {vdd}", "VDDD vddd 0 {vdd}", "VRAIL rail 0 3.3",
+            "IREF rail iref 50u"]
+    text += [f"VP_{line.upper()} p_{line} 0 {held.get(line, 0)}" for line in lines if line not in driven]
+    text += [f"XB_{line.upper()} p_{line} 0 0 vddd vddd {line} sky130_fd_sc_hd__buf_2" for line in lines]
+    text += [instance(netlist, "bunstim_hbridge", "XBR"), instance(netlist, "bunstim_dac", "XDAC"),
+             instance(netlist, "bunstim_array", "XARR"),
+             "* stand-ins for the op-amp and comparator bias diodes", "RBOP vdda ibop 100k", "RBCMP vdda ibcmp 100k",
+             "RLOAD stim e 1k", "CLOAD e ret 10n", f".include {ROOT}/model/{stimulus}"]
+    return header(environment, title) + "\n".join(text) + "\n.end\n"
+
+
+def pulse_deck(environment, code, modulated):
+    title = f"bunstim model: one pulse of the output stage, high range, code {code:03b}"
+    parameters = (f".param code={code} pm={int(modulated)}\n"
+                  ".param bit2={floor(code/4)} bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}")
+    driven = ("st0", "st1", "st2", "stpm", "tops", "topr", "bots", "botr", "shs", "shr")
+    return transient_deck(environment, title + (", modulated" if modulated else ""), "phase.spice", driven, parameters)
+
+
+def regulation_deck(environment):
+    title = "bunstim model: one anodic offset regulation of the output stage, high range"
+    return transient_deck(environment, title, "regulation.spice", ("stor", "botr", "tops", "shs", "shr"))
 
 
 def chain_deck(environment):
@@ -215,12 +242,14 @@ def chain_deck(environment):
     taps = [f"T{number}" for number in range(1, 8)]
     text = [output_stage(environment, {"range": 1, "ben": 1, "shr": 1}),
             f".include {ROOT}/spice/bunstim_subtractor.spice",
-            "VCHEN chen 0 {vdd}", "VMEAS meas 0 {vdd}", "VCCLK cclk 0 0", "VSTORE store 0 0"]
+            "VCHEN chen 0 {vdd}", "VMEAS meas 0 {vdd}", "VCCLK cclk 0 0",
+            "* The comparator's own MEAS pin is low, so it stores with its inputs on MID.",
+            "VCMEAS cmeas 0 0"]
     text += [f"V{tap} {tap.lower()} 0 dc 0" for tap in taps]
     text += ["Xsub vddm 0 stim ret meas chen ibop sub bunstim_subtractor",
              instance(netlist, "bunstim_ladder", "Xladder", {"EN": "chen"}),
              instance(netlist, "bunstim_comparator", "Xcmp",
-                      {"INP": "tap", "INN": "sub", "CLK": "cclk", "EN": "chen", "MEAS": "store", "IB": "ibcmp",
+                      {"INP": "tap", "INN": "sub", "CLK": "cclk", "EN": "chen", "MEAS": "cmeas", "IB": "ibcmp",
                        "OUT": "comp"}),
              "VDDM vddm 0 {vdd}",
              "* electrode: the residual as a source in series, RET on its short switch",
@@ -236,11 +265,11 @@ def chain_deck(environment):
                'echo "preamp_gm = $&preamp_gm"', 'echo "preamp_id = $&preamp_id"']
 
     # taps with the comparator comparing, since its store switch ties TAP to MID
-    control.append(f"alter vstore dc = {vdd:g}")
+    control.append(f"alter vcmeas dc = {vdd:g}")
     for number, tap in enumerate(taps, start=1):
         control += [f"alter v{tap.lower()} dc = {vdd:g}", "op", f'echo "v_tap{number} = $&v(tap)"',
                     f"alter v{tap.lower()} dc = 0"]
-    control.append("alter vstore dc = 0")
+    control.append("alter vcmeas dc = 0")
     band = f"dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
     control += ['echo "section subtractor"', f"noise v(sub) vres {band} 1", "print all",
                 'echo "section preamplifier"', f"noise v(xcmp.pa, xcmp.pb) vres {band} 1", "print all",
@@ -397,10 +426,8 @@ def noise_estimate(terms, replacements):
     }
 
 
-def phase_parameters(log):
-    figures = read_figures(log)
-    before, gap, after = require(figures, ["vc_before", "vc_gap", "vc_after"], log)
-    return before, gap, after
+def phase_parameters(log, names=("vc_before", "vc_gap", "vc_after")):
+    return require(read_figures(log), names, log)
 
 
 def channel_figures(folder):
@@ -457,8 +484,11 @@ def main():
 
         # BLOCK RUNS
         sink_figures, sink = sink_parameters(folder, simulate(folder, "model_sink", sink_deck(environment)))
-        pulses = {code: phase_parameters(simulate(folder, f"model_phase_c{code}", phase_deck(environment, code)))
+        pulses = {code: phase_parameters(simulate(folder, f"model_pulse_c{code}", pulse_deck(environment, code, False)))
                   for code in (7, 1)}
+        modulated = phase_parameters(simulate(folder, "model_pulse_c7_pm", pulse_deck(environment, 7, True)))
+        regulated = phase_parameters(simulate(folder, "model_regulation", regulation_deck(environment)),
+                                     ("vc_before", "vc_after"))
         chain = chain_parameters(folder, simulate(folder, "model_chain", chain_deck(environment)),
                                  environment["temp"], environment["vdd"], sink_figures["r_short_ohm"])
         parameters = {
@@ -473,7 +503,9 @@ def main():
             "chain": {key: chain[key] for key in ("gain", "opamp_offset", "preamp_offset", "drain_current",
                                                   "drain_conductance", "taps", "mid")} | {"stored": True},
             "noise_rms": math.hypot(chain["output"], chain["preamp_output"] / chain["preamp_gain"]) / chain["gain"],
-            "phase": {f"c{code}": dict(zip(("before", "gap", "after"), values)) for code, values in pulses.items()},
+            "phase": {f"c{code}": dict(zip(("before", "gap", "after"), values)) for code, values in pulses.items()}
+            | {"c7_modulated": dict(zip(("before", "gap", "after"), modulated)),
+               "regulation": dict(zip(("before", "after"), regulated))},
         }
 
         # PHASE MISMATCH
@@ -490,6 +522,23 @@ def main():
         (net_full, charge_full), (net_unit, charge_unit) = unexplained[7], unexplained[1]
         parameters["mismatch"] = (net_full - net_unit) / (charge_full - charge_unit)
         parameters["mismatch_charge"] = net_full - parameters["mismatch"] * charge_full
+
+        # MODULATION SHARE
+        # What the pulse-modulation group adds to a code-111 pulse, against the sink curves.
+        target = model.dac_current(channel, 7, True)
+        extra = parameters["i_pm_high"]
+        effects = []
+        for (before, _, after), current in ((pulses[7], target), (modulated, target + extra)):
+            curve_only, _ = model.phase_charge(channel, before, current, model.PHASE_TIME, load, False)
+            curve_only, _ = model.phase_charge(channel, curve_only, target, model.PHASE_TIME, load, True)
+            effects.append((after - before, curve_only - before))
+        measured = effects[1][0] - effects[0][0]
+        parameters["modulation_share"] = measured / (effects[1][1] - effects[0][1])
+
+        # REGULATION SHARE
+        before, after = regulated
+        curve_only, _ = model.phase_charge(channel, before, parameters["i_or_high"], model.REGULATION_TIME, load, True)
+        parameters["regulation_share"] = (after - before) / (curve_only - before)
         with open(os.path.join(folder, "params.json"), "w") as handle:
             json.dump(parameters, handle, indent=1)
         channel = model.Channel.from_parameters(parameters)
@@ -510,6 +559,10 @@ def main():
             "code_transistor": code,
             "mismatch_pct": parameters["mismatch"] * 100,
             "mismatch_fixed_pc": parameters["mismatch_charge"] * 1e12,
+            "pm_effect_mv": measured * 1e3,
+            "pm_share": parameters["modulation_share"],
+            "or_effect_mv": (regulated[1] - regulated[0]) * 1e3,
+            "or_share": parameters["regulation_share"],
             "pulse_net_mv": (pulses[7][2] - pulses[7][0]) * 1e3,
             "pulse_net_c1_mv": (pulses[1][2] - pulses[1][0]) * 1e3,
         }
