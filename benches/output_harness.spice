@@ -24,9 +24,13 @@ XB_BOTR p_botr 0 0 vddd vddd botr sky130_fd_sc_hd__buf_2
 XB_SHS p_shs 0 0 vddd vddd shs sky130_fd_sc_hd__buf_2
 XB_SHR p_shr 0 0 vddd vddd shr sky130_fd_sc_hd__buf_2
 
+* The sequencer raises the output-stage bias three ticks before the first steering edge.
+VP_BEN p_ben 0 PWL(0 0 0.5u 0 0.501u {vdd})
+XB_BEN p_ben 0 0 vddd vddd ben sky130_fd_sc_hd__buf_2
+
 * OUTPUT STAGE, DAC AND ARRAY
-XBR vhv vdda 0 stim ret cs ibcas tops topr bots botr shs shr vcg bunstim_hbridge
-XDAC vhv vdda 0 iref range st0 st1 st2 stor stpm g dref drl d0 d1 d2 dor dpm cs ibcas ibop ibcmp vcg bunstim_dac
+XBR vhv vdda 0 stim ret cs ibcas tops topr bots botr shs shr vcg ben bunstim_hbridge
+XDAC vhv vdda 0 iref range st0 st1 st2 stor stpm g dref drl d0 d1 d2 dor dpm cs ibcas ibop ibcmp vcg ben bunstim_dac
 XARR 0 g dref drl d0 d1 d2 dor dpm bunstim_array
 
 * CHAIN BIAS PINS

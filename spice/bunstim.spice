@@ -9,13 +9,13 @@
 * SEQUENCER
 Xseq VDDD VSS CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP
 + TOPS TOPR BOTS BOTR SHS SHR ST0 ST1 ST2 STOR STPM RANGEQ CHEN MEAS
-+ T1 T2 T3 T4 T5 T6 T7 CCLK Q2 Q1 Q0 SPM1 SPM0 SPI bunstim_seq_io
++ T1 T2 T3 T4 T5 T6 T7 CCLK Q2 Q1 Q0 SPM1 SPM0 SPI BEN bunstim_seq_io
 
 * DAC, ARRAY AND OUTPUT STAGE
 Xdac VHV VDDA VSS IREF RANGEQ ST0 ST1 ST2 STOR STPM G DREF DRL D0 D1 D2 DOR DPM CS
-+ IBCAS IBOP IBCMP VCG bunstim_dac
++ IBCAS IBOP IBCMP VCG BEN bunstim_dac
 Xarray VSS G DREF DRL D0 D1 D2 DOR DPM bunstim_array
-Xbridge VHV VDDA VSS STIM RET CS IBCAS TOPS TOPR BOTS BOTR SHS SHR VCG bunstim_hbridge
+Xbridge VHV VDDA VSS STIM RET CS IBCAS TOPS TOPR BOTS BOTR SHS SHR VCG BEN bunstim_hbridge
 
 * MEASUREMENT CHAIN
 Xsub VDDM VSS STIM RET MEAS CHEN IBOP SUB bunstim_subtractor

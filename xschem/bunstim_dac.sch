@@ -27,6 +27,7 @@ C {iopin.sym} -400 760 0 0 {name=p20 lab=IBCAS}
 C {iopin.sym} -400 800 0 0 {name=p21 lab=IBOP}
 C {iopin.sym} -400 840 0 0 {name=p22 lab=IBCMP}
 C {iopin.sym} -400 880 0 0 {name=p23 lab=VCG}
+C {ipin.sym} -400 920 0 0 {name=p24 lab=BEN}
 T {REFERENCE AND RANGE} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MRGP W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=RB}
@@ -63,12 +64,23 @@ C {lab_pin.sym} 1980 0 0 1 {name=l138 lab=VCG}
 C {lab_pin.sym} 2020 30 0 0 {name=l139 lab=RX}
 C {lab_pin.sym} 2020 0 0 0 {name=l140 lab=VSS}
 T {replica of the shared cascode on its own gate, so the reference drains sit near CS as the outputs do. A quarter of the cascode's density, because at ff_hot CS lies above the gate line and a scaled copy would leave saturation.} 2040 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 0 0 0 {name=MRS W=3 L=0.5 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 0 0 0 {name=MRS W=14 L=0.5 nf=2 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 0 {name=l141 lab=RX}
-C {lab_pin.sym} 2380 0 0 1 {name=l142 lab=VHV}
+C {lab_pin.sym} 2380 0 0 1 {name=l142 lab=VDDA}
 C {lab_pin.sym} 2420 30 0 0 {name=l143 lab=RY}
 C {lab_pin.sym} 2420 0 0 0 {name=l144 lab=VSS}
-T {replica steering switch, always on at the steering gates' VHV level, near MSW2's density} 2440 40 0 0 0.2 0.2 {}
+T {replica steering switch, always on from VDDA so the reference needs no VHV. Wide enough to drop what a 3 um switch on VHV dropped, so full scale stays where it was set.} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MCLA W=20 L=0.5 nf=4 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l145 lab=IREF}
+C {lab_pin.sym} 2780 0 0 1 {name=l146 lab=IREF}
+C {lab_pin.sym} 2820 30 0 0 {name=l147 lab=CLM}
+C {lab_pin.sym} 2820 0 0 0 {name=l148 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 0 0 0 {name=MCLB W=20 L=0.5 nf=4 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l149 lab=CLM}
+C {lab_pin.sym} 3180 0 0 1 {name=l150 lab=CLM}
+C {lab_pin.sym} 3220 30 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 3220 0 0 0 {name=l152 lab=VSS}
+T {IREF clamp that needs no supply. Two diodes hold the pin near 1.5 V at 50 uA, under the 1.8 V devices' rating, and stay deep in weak inversion at the pin's working level near 0.7 V.} 2840 40 0 0 0.2 0.2 {}
 T {BIAS COPIES} -20 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCPA[2:0] W=4 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=KCAS,IBOP,IBCMP}
@@ -90,10 +102,10 @@ C {lab_pin.sym} 820 300 0 0 {name=l32 lab=VSS}
 T {range switch, 3.75 uA} 840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=MCPC W=2 L=0.5 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=IBCAS}
-C {lab_pin.sym} 1180 300 0 1 {name=l34 lab=VDDA}
+C {lab_pin.sym} 1180 300 0 1 {name=l34 lab=BEN}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=KCAS}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=VSS}
-T {5 V cascode, IBCAS sits near VHV - 1.5 V} 1240 340 0 0 0.2 0.2 {}
+T {5 V cascode, IBCAS sits near VHV - 1.5 V. Its gate is the bias enable, which cuts both 5 uA branches of the cascode-gate stack between trains.} 1240 340 0 0 0.2 0.2 {}
 T {STEERING REPLICA OF THE TOP SWITCH PATH} -20 480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MRIP[4:0] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l37 lab=RTB[4:0]}

@@ -18,6 +18,7 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=BOTR}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=SHS}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=SHR}
 C {iopin.sym} -400 520 0 0 {name=p14 lab=VCG}
+C {ipin.sym} -400 560 0 0 {name=p15 lab=BEN}
 T {SHARED CASCODE} -20 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MCAS W=120 L=0.5 nf=12 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=SNK}
@@ -40,13 +41,31 @@ T {5 uA into the gate stack from VHV} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 0 0 0 {name=MNB W=0.5 L=2 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VCG}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 lab=VCG}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=NBS}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
 T {narrow and long, so its extra overdrive sets CS near 0.35 V} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CCG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=VCG}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
 T {about 2 pF, holds the gate when SNK jumps} 1620 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MNS W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l200 lab=NBS}
+C {lab_pin.sym} 1980 0 0 1 {name=l201 lab=BEN}
+C {lab_pin.sym} 2020 30 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 2020 0 0 0 {name=l203 lab=VSS}
+T {opens the stack between trains, a few mV at 5 uA} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 0 0 0 {name=MCU1 W=1 L=0.5 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 0 {name=l204 lab=VCG}
+C {lab_pin.sym} 2380 0 0 1 {name=l205 lab=BEN}
+C {lab_pin.sym} 2420 -30 0 0 {name=l206 lab=VDDA}
+C {lab_pin.sym} 2420 0 0 0 {name=l207 lab=VDDA}
+T {holds VCG at VDDA between trains with no current, so the reference replica stays on. Off with its gate at the VDDD level.} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 0 0 0 {name=MCU2 W=2 L=1 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 0 {name=l208 lab=VCG}
+C {lab_pin.sym} 2780 0 0 1 {name=l209 lab=IBCAS}
+C {lab_pin.sym} 2820 -30 0 0 {name=l210 lab=VDDA}
+C {lab_pin.sym} 2820 0 0 0 {name=l211 lab=VDDA}
+T {holds VCG from VDDA while VHV is missing, when the DAC pulls IBCAS to VSS. Off by 1.3 V or more with VHV at 4.5 V.} 2840 40 0 0 0.2 0.2 {}
 T {SWITCHES} -20 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MT[1:0] W=100 L=0.5 nf=10 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=STIM,RET}
