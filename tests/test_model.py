@@ -69,6 +69,14 @@ class Actions(unittest.TestCase):
         owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed="cathodic")
         self.assertAlmostEqual(plain.read - owed.read, 0.080, delta=1e-6)
 
+    def test_shares_scale_the_adjustment_charges(self):
+        channel = ideal_channel(regulation_share=0.5, modulation_share=0.5)
+        raised, _ = model.offset_regulation(channel, 0.0, 1, True, model.Load())
+        plain, _ = model.cycle(channel, 0.0, 7, True, model.Load())
+        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed="anodic")
+        self.assertAlmostEqual(raised, 0.01875, delta=1e-6)
+        self.assertAlmostEqual(owed.read - plain.read, 0.040, delta=1e-6)
+
     def test_short_leaves_exp_minus_1_35(self):
         channel = ideal_channel()
         self.assertAlmostEqual(model.electrode_short(1.0, channel, model.Load()), math.exp(-1.35), places=9)
@@ -99,6 +107,18 @@ class Phases(unittest.TestCase):
         _, large = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load.scaled(2.6), False)
         self.assertGreater(nominal, 0.999)
         self.assertLess(large, 0.9)
+
+    def test_either_phase_out_of_compliance_shows(self):
+        good, poor = [0.0, 1.0, 1.0, 1.0], [0.0, 0.0, 0.5, 1.0]
+        for cathodic, anodic in ((poor, good), (good, poor)):
+            sink = {"voltage": [0.0, 0.5, 3.9, 4.5], "cathodic": cathodic, "anodic": anodic, "curve_voltage": 4.5}
+            with self.subTest(cathodic=cathodic):
+                record, _ = model.cycle(ideal_channel(sink=sink), 0.0, 7, True, model.Load())
+                self.assertLess(record.compliance, 0.9)
+        record, _ = model.cycle(ideal_channel(sink={"voltage": [0.0, 0.5, 4.5], "cathodic": [0.0, 1.0, 1.0],
+                                                    "anodic": [0.0, 1.0, 1.0], "curve_voltage": 4.5}),
+                                0.0, 7, True, model.Load())
+        self.assertGreater(record.compliance, 0.99)
 
     def test_mismatch_is_a_share_of_the_phase_charge(self):
         channel = ideal_channel(mismatch=0.002)
