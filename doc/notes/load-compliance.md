@@ -4,9 +4,9 @@ The model's load sweep runs 400 cycles from +85 mV at high range and code 111, w
 
 | Corner | VHV | Largest k that converges | Cycles to stay within 25 mV there | Lowest sink current in a phase at the first failing k |
 |---|---|---|---|---|
-| tt | 5.0 V | 1.6 | 2 | 83% of target (k = 1.8) |
-| ss_cold | 4.5 V | 1.4 | 2 | 84% of target (k = 1.6) |
-| ff_hot | 5.5 V | 1.6 | 3 | 93% of target (k = 1.8) |
+| tt | 5.0 V | 1.6 | 2 | 84% of target (k = 1.8) |
+| ss_cold | 4.5 V | 1.4 | 2 | 85% of target (k = 1.6) |
+| ff_hot | 5.5 V | 1.6 | 2 | 94% of target (k = 1.8) |
 
 ## Cause
 
