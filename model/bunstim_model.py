@@ -181,6 +181,13 @@ def thresholds(taps, mid, gain, opamp_offset, preamp_offset, stored=True):
     return [(mid - tap) / gain + offset for tap in taps]
 
 
+def classification_noise(channel, cycles, seed):
+    """v_n ~ N(0, sigma_n) a window, sigma_n being the .noise estimate referred to the electrode."""
+    if channel.noise_rms == 0:
+        return np.zeros(cycles)
+    return np.random.default_rng(seed).normal(0.0, channel.noise_rms, cycles)
+
+
 def classify(residual, levels):
     """Binary search of the sequencer: Q2 against threshold 4, Q1 against 2 + 4 Q2, Q0 against 1 + 4 Q2 + 2 Q1."""
     q2 = residual > levels[3]
@@ -253,8 +260,7 @@ def cycle(channel, residual, code_setting, high_range, load, owed=None, noise=0.
 
 def train(channel, residual, cycles, code_setting=7, high_range=True, load=None, seed=1):
     load = load or Load()
-    generator = np.random.default_rng(seed)
-    noise = generator.normal(0.0, channel.noise_rms, cycles) if channel.noise_rms > 0 else np.zeros(cycles)
+    noise = classification_noise(channel, cycles, seed)
     owed = None
     records = []
     for number in range(cycles):

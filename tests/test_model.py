@@ -158,6 +158,13 @@ class Classification(unittest.TestCase):
         self.assertAlmostEqual(open_loop[3] - stored[3], 1.25e-3 + 1e-3, places=9)
 
 
+    def test_noise_is_seeded_and_sized(self):
+        channel = ideal_channel(noise_rms=1e-3)
+        first = model.classification_noise(channel, 20000, 1)
+        self.assertTrue(np.array_equal(first, model.classification_noise(channel, 20000, 1)))
+        self.assertAlmostEqual(float(np.std(first)), 1e-3, delta=3e-5)
+
+
 class Parameters(unittest.TestCase):
     def test_nan_noise_fails(self):
         with self.assertRaises(model.ModelError):

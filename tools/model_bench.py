@@ -352,7 +352,7 @@ def chain_parameters(folder, log, temperature, vdd, r_short):
     noise["preamp_output"] = preamp["output"]
     noise["left_out"] += [name for name in preamp["left_out"] if name not in noise["left_out"]]
     noise.update({"gain": gain, "opamp_offset": opamp_offset, "drain_current": drain_current,
-                  "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid, "vcm": v_vcm,
+                  "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid,
                   "preamp_gain": preamp_gain, "preamp_offset": preamp_offset})
     return noise
 
