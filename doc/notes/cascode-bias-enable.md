@@ -25,10 +25,14 @@ The runs below have the array extracted and the other blocks as schematics. Each
 | idle | average over the window of a running train | | 21.2 uA | 18.7 uA | 26.2 uA |
 | dac_high | high-range full scale at 4.5 V | 1.3928 to 1.3942 mA | 1.3922 mA | 1.3937 mA | 1.3922 mA |
 | dac_high | droop over the phase | 0.30% at most | 0.29% | 0.29% | 0.30% |
+| dac_high | high-range full scale, 20 samples | 1.3766 to 1.4113 mA | 1.3742 to 1.4037 mA | | |
 | dac_low | low-range full scale | 354.1 to 363.2 uA | 355.8 uA | 354.3 uA | 363.1 uA |
 | balance | charge mismatch | 0.17 to 0.22% (20 samples) | 0.175% | 0.204% | 0.187% |
 | balance | charge mismatch, 20 samples | 0.17 to 0.22% | 0.169 to 0.181% | | |
 | channel | largest charge left in three cycles | 12.5 pC at tt | 12.46 pC | | |
+| classify | codes for -65, -10, +35 and +85 mV | 001, 011, 101, 111 | 001, 011, 101, 111 | | |
+| en_drop | charge left 100 us after EN falls | 0.3 pC at tt | 0.32 pC | | |
+| reset_hold | charge left 100 us after an 80 us reset | -9.6 pC at tt | -9.59 pC | | |
 
 dac_high raises BEN 1.5 us before its steering edge, as the sequencer does, from an operating point with BEN low. Its full scale and droop are read from 1 us into the phase, so they include the wake-up of VCG.
 

@@ -14,4 +14,12 @@ Normal use is not affected, since EN must stay low until VHV is inside 4.5 to 5.
 - VCG is held from VDDA whenever the VHV stack cannot hold it. MCU1 holds it between trains, when the bias enable is low (see `cascode-bias-enable.md`). MCU2, gated by IBCAS, holds it while VHV is missing, because the DAC then pulls IBCAS to VSS.
 - MRC stays on VCG, so the reference drains still follow CS in both ranges.
 
-The record now runs to its end at tt (vhv_ramp, one run, array extracted). It latches 100 in the first window and 111 in the next three, and leaves 538 mV after the second cycle and 445 mV after the fourth. EN must still stay low until VHV is in range.
+The record now runs to its end at every corner (vhv_ramp, one run a corner, array extracted). Each run latches 100 in the first window and 111 in the next three.
+
+| Corner | Largest residual after a cycle | Residual after the fourth cycle |
+|---|---|---|
+| tt | 538 mV | 445 mV |
+| ss_cold | 596 mV | 524 mV |
+| ff_hot | 549 mV | 424 mV |
+
+EN must still stay low until VHV is in range.
