@@ -14,7 +14,7 @@ ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlist rtl layout pex layout_plot logic unit typ corners mc crossings records test check clean
+.PHONY: all netlist rtl layout pex layout_plot logic flow unit typ corners mc model datasheet crossings records test check clean
 .DELETE_ON_ERROR:
 
 all: netlist
@@ -54,6 +54,29 @@ build/logic/bunstim_seq_tb.vvp: rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv
 logic: build/logic/bunstim_seq_tb.vvp
 	vvp -n $<
 
+# SEQUENCER LAYOUT
+# The stock flow runs from a clean folder, so no figure comes from an older netlist. Its
+# output goes to logs, so that only the figures reach the bench. Each corner's own slack is
+# then read again with that corner's Liberty alone.
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/bunstim_seq/base
+FLOW_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+flow:
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  >$(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; exit 1; }
+	$(PYTHON) tools/flow_figures.py $(FLOW_WORK)
+	env FLOW_RESULTS=$(FLOW_RESULTS) FLOW_CORNER=slow FLOW_LIBERTY=$(FLOW_LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	  openroad -exit -no_init -threads 1 flow/corner_slack.tcl >$(FLOW_WORK)/slack_slow.log 2>&1 \
+	  || { cat $(FLOW_WORK)/slack_slow.log; exit 1; }
+	@grep '^[a-z_]* = ' $(FLOW_WORK)/slack_slow.log
+	env FLOW_RESULTS=$(FLOW_RESULTS) FLOW_CORNER=fast FLOW_LIBERTY=$(FLOW_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib \
+	  openroad -exit -no_init -threads 1 flow/corner_slack.tcl >$(FLOW_WORK)/slack_fast.log 2>&1 \
+	  || { cat $(FLOW_WORK)/slack_fast.log; exit 1; }
+	@grep '^[a-z_]* = ' $(FLOW_WORK)/slack_fast.log
+
 # SIMULATION
 typ: netlist
 	signoff sim $(CONFIG) channel --corner tt
@@ -70,6 +93,26 @@ mc: netlist
 	signoff sim $(CONFIG) thresholds --corner tt --samples 30
 	signoff sim $(CONFIG) dac_high --corner tt --samples 20
 
+# MODEL
+# The cycle model at typical from the model bench's parameters at tt, which it makes first
+# if no run has left them. RES is the starting residual in the specification's units (85m).
+RES ?= 0
+MODEL_PARAMS = $(firstword $(wildcard build/signoff/bunstim/spec/model/tt/params.json build/model/sim/spec/model/tt/params.json))
+
+model: netlist
+	@params='$(MODEL_PARAMS)'; \
+	if [ -z "$$params" ]; then \
+	  signoff sim $(CONFIG) model --corner tt --out build/model/sim || exit 1; \
+	  params=build/model/sim/spec/model/tt/params.json; \
+	fi; \
+	echo "parameters: $$params"; \
+	$(PYTHON) model/bunstim_model.py $$params --residual=$(RES)
+
+# The datasheet is written from the last whole signoff runs, which it makes first if none has run.
+datasheet:
+	@test -f build/signoff/bunstim/report.json -a -f build/signoff/bunstim_array/report.json || $(MAKE) check
+	$(PYTHON) tools/datasheet.py --runs build/signoff --out doc
+
 # Each block's shortest bench once at the crossings of the specification's ranges
 CROSSINGS_CONFIG := signoff/crossings/bunstim_crossings.toml
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
@@ -79,9 +122,9 @@ crossings: netlist layout
 	set -e; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0; done
 
-# Recorded runs: reset, EN low, low-range classification and VHV ramp, at every corner
+# Recorded runs: reset, EN low, low-range classification and the supply ramps, at every corner
 records: netlist
-	set -e; for bench in reset_hold en_drop classify_low vhv_ramp; do for corner in $(CORNERS); do \
+	set -e; for bench in reset_hold en_drop classify_low vhv_ramp vdda_ramp; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # LAYOUT
