@@ -42,7 +42,7 @@ module bunstim_seq_tb;
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0t: %s", $time, what);
     end
   endtask
 
@@ -155,6 +155,8 @@ module bunstim_seq_tb;
   endtask
 
   initial begin
+    $timeformat(-9, 0, " ns", 0);
+
     // RESET
     #(TICK * 0.3);
     repeat (2) @(posedge clk);
