@@ -28,7 +28,7 @@ The runs below have the array extracted and the other blocks as schematics. Each
 | dac_high | high-range full scale, 20 samples | 1.3766 to 1.4113 mA | 1.3742 to 1.4037 mA | | |
 | dac_low | low-range full scale | 354.1 to 363.2 uA | 355.8 uA | 354.3 uA | 363.1 uA |
 | balance | charge mismatch | 0.17 to 0.22% (20 samples) | 0.175% | 0.204% | 0.187% |
-| balance | charge mismatch, 20 samples | 0.17 to 0.22% | 0.169 to 0.181% | | |
+| balance | charge mismatch, 20 samples | 0.17 to 0.22% | 0.169 to 0.181% | 0.192 to 0.217% | 0.182 to 0.192% |
 | channel | largest charge left in three cycles | 12.5 pC at tt, 14.0 pC at ss_cold | 12.46 pC | 13.82 pC | 13.66 pC |
 | classify | codes for -65, -10, +35 and +85 mV | 001, 011, 101, 111 | 001, 011, 101, 111 | | |
 | en_drop | charge left 100 us after EN falls | 0.3 pC at tt | 0.32 pC | | |
