@@ -282,8 +282,10 @@ def run_name(report_path):
     return stamp.strftime("%Y-%m-%d %H:%M UTC")
 
 
-def commit():
-    result = subprocess.run(["git", "-C", ROOT, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+def commit(runs):
+    """The commit of the tree whose build folder holds the runs."""
+    tree = os.path.abspath(os.path.join(runs, "..", ".."))
+    result = subprocess.run(["git", "-C", tree, "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode != 0:
         raise DatasheetError("git could not name the commit: " + result.stderr.strip())
     return result.stdout.strip()
@@ -371,9 +373,9 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 | Charge mismatch, high range, 20 mismatch samples a corner, worst | {figure('charge_mismatch'):.2f} % | balance |
 | Largest charge left after a cycle, three pulses from 0 mV | {figure('channel'):.1f} pC | channel |
 | Measurement-chain power while active, tt | {figure('chain_power'):.1f} uW | chain_power |
-| Current between pulses (EN low), worst corner | {figure('idle_current'):.1f} uA | idle |
+| Current between pulses (EN low), worst corner | {figure('idle_current'):.2f} uA | idle |
 | Op-amp phase margin with its load, worst corner | {figure('opamp_pm'):.1f} degrees | opamp_ac |
-| Model against transistors, residual after one pulse, worst corner | {agree:.2f} mV | model |
+| Model against transistors, residual after one pulse, worst corner | {agree:.3f} mV | model |
 
 Phase current against code, from the model bench's DC runs of the DAC, bridge and array (uA):
 
@@ -399,7 +401,7 @@ From +85 mV the first window decodes 111 and the next pulse is modulated; from -
 
 ## Load range
 
-The model, with the parameters of its block runs at tt, runs 400 cycles from +85 mV at code 111 in the high range for loads of R times k and C divided by k. A train converges when every residual read after the given cycle stays within 25 mV.
+The model, with the parameters of its block runs at tt, runs 400 cycles from +85 mV at code 111 in the high range for loads of R times k and C divided by k. A train converges when every residual read after the given cycle stays within 25 mV. The sink keeps its current only while I R + I T / C + 0.5 V stays below VHV, so a load above about 1.6 times nominal needs a lower code than 111.
 
 {sweep_table(context['sweep'])}
 
@@ -434,7 +436,7 @@ def main(argv=None):
             "table": read_table(os.path.join(folder, "spec", "table.md")),
             "run": run_name(report_path),
             "array_run": run_name(array_path),
-            "commit": commit(),
+            "commit": commit(arguments.runs),
             "thresholds": threshold_spread(rows),
             "currents": {corner: dac_currents(channels[corner]) for corner in CORNERS},
             "sweep": load_sweep(channels["tt"]),
