@@ -7,7 +7,8 @@ kit's model cards and reported only faults that they could show. No requirement 
 table keeps each finding with its failing case, the fix we took and the run that covers it.
 
 States: *fixed* means the fix is in the tree and its test or run exists; *open* means the fix or
-its run is not in the tree yet, and the row or part stands in ``signoff/pending``.
+its run is not in the tree yet, and the row or part stands in ``signoff/pending``; *documented*
+means a limit of the design that no fix removes, stated in the datasheet.
 
 First review
 ------------
@@ -94,8 +95,10 @@ First review
      - moderate
      - Each 5 V switch's term is replaced by 4kT Ron, and the estimate fails on nan or a
        negative total.
-     - The model's noise run (not built yet)
-     - open
+     - The model bench's .noise runs at every corner print raw and corrected terms and say that
+       the figure is an estimate; a unit test checks the correction on a resistor network of
+       known noise (see FC-9)
+     - fixed
    * - DR-10
      - Three starting residuals in one deck made one run too long for CI.
      - moderate
@@ -148,16 +151,17 @@ Second review
        phase margin checked against them.
      - ``thresholds`` under mismatch at tt (locked rows) and at ss_cold and ff_hot (the project's
        rows ``thr_m75_corners`` to ``thr_p75_corners``), ``opamp_ac``. The -75 mV threshold
-       misses at ff_hot (-8.92 mV).
-     - open
+       missed at ff_hot (-8.92 mV) until the chain stored its own offset (FC-3).
+     - fixed
    * - R2-3
      - The model's agreement was taken after the shorting action, which shrinks a 9 mV phase
        error below 3 mV.
      - moderate
      - Agreement is taken on the residual after the anodic phase, before any balancing action
        (by 30 us). The end-of-cycle difference may be printed beside it.
-     - Row ``model_agreement`` (the model is not built yet)
-     - open
+     - Row ``model_agreement`` at every corner (the ``model`` bench), which also prints the
+       end-of-cycle difference
+     - fixed
    * - R2-4
      - Charge mismatch was checked only at the largest pulse, where fixed errors such as 5 pC for
        each picofarad on STIM and SNK vanish.
@@ -244,23 +248,46 @@ clean clone in a folder whose path has capitals.
      - Without VDDA the IREF pin has no path to ground, so the reference source drives it to its
        own compliance across 1.8 V devices.
      - moderate
-     - A clamp that does not depend on VDDA, and a record that ramps VDDA last.
-     - Not built yet
-     - open
+     - Two diode-connected nfet_01v8 in series from IREF to VSS clamp the pin with no supply, at
+       1.45 to 1.60 V over the corners, and leak 1.5 to 28 nA with VDDA up. A clamp gated by
+       VDDA followed the ramp to 2.51 V and was dropped.
+     - Record ``vdda_ramp`` (VDDA ramped last, then one cycle) at every corner
+     - fixed
    * - FC-6
      - The current between pulses (10.9 to 17.8 uA against the 5 uA stretch) is set by the two
        5 uA copies that feed the cascode-gate stack from VHV all the time.
      - moderate
-     - A bias-enable line from the sequencer, early enough before the cathodic phase for the gate
-       to settle.
-     - Not built yet; ``idle`` prints the figure
-     - open
+     - The sequencer's bias enable (BEN) rises three ticks before the first cathodic edge and
+       falls with the train. It stops both copies, and VCG is held from VDDA with no current
+       while it is low.
+     - ``idle`` at every corner (stretch row ``idle_current``); the sequencer testbench checks
+       the three ticks and the hold after EN falls
+     - fixed
    * - FC-7
      - Found with the reference replica of FC-4. With EN high while VHV ramps (record
        ``vhv_ramp``), the replica's cascode and switch are off while VHV is low, the reference
        cells lose their drain current, and the transient stops at VHV = 1.27 V.
      - moderate
-     - Normal use keeps EN low until VHV is in range. A bias for the replica that holds without
-       VHV is to come with the IREF clamp of FC-5.
-     - Record ``vhv_ramp`` (a listed miss)
-     - open
+     - The replica's switch takes its gate from VDDA, and VCG is held from VDDA while VHV is
+       missing. Normal use still keeps EN low until VHV is in range.
+     - Record ``vhv_ramp`` at every corner, which now runs to its end
+     - fixed
+   * - FC-8
+     - Found with the cycle model. At code 111 in the high range the sink leaves compliance
+       from 1.8 times the nominal load at tt (1.6 times at ss_cold), because the phase needs
+       1.4 mA times R plus the electrode's swing, so balancing stops converging there. The plan
+       named only 2.6 times.
+     - moderate
+     - None in the circuit, since VHV bounds it. The datasheet gives the model's load table, so
+       a user lowers the code for a larger load.
+     - ``make model`` load sweep; the datasheet's load table
+     - documented
+   * - FC-9
+     - The noise estimate of DR-9 meets more fully-on 5 V devices than the three switches in the
+       path: the bridge's bottom-gate drivers and the DAC's steering level shifters read nan in
+       .noise.
+     - minor
+     - Each switch in the signal path gets 4kT Ron. The devices outside the path are left out
+       of the total, and the model bench lists them in its output.
+     - ``model`` bench at every corner; unit test of the correction on a resistor network
+     - fixed

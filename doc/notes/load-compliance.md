@@ -12,7 +12,7 @@ The model's load sweep runs 400 cycles from +85 mV at high range and code 111, w
 
 In the cathodic phase the sink sits on STIM at VHV - I (R_top + R) + Vc, and Vc falls to about -I T / C, which is -1.4 k volts at code 111. The sink needs about 0.4 V on its own (it keeps 97% of its current at 0.4 V on the code-111 curve of the model bench at tt), and the top switch drops about 80 mV at 1.4 mA. The cathodic phase therefore stays in compliance only while 2.8 k V + 0.5 V is below VHV, that is up to k = 1.6 at 5 V and k = 1.4 at 4.5 V. Beyond that the cathodic charge falls short of the anodic charge, every pulse leaves a positive residual, and pulse modulation adds its 80 uA to the same cathodic phase that is out of compliance, so it can't remove it.
 
-The architecture states that the sink leaves compliance at 2.6 times the nominal load. The model shows that it happens from about 1.6 times, and no row covers loads above nominal.
+The bunstim architecture (section Output stage and DAC) names 2.6 times the nominal load as the point where the sink leaves compliance. The model shows that it happens from about 1.6 times, and no row covers loads above nominal.
 
 ## Fix
 
