@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
+import plot_channel  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bunstim_model  # noqa: E402
@@ -147,20 +148,7 @@ def load_sweep(channel, start=0.085, cycles=400):
 
 # PLOTS
 def plot_electrode(table_path, png):
-    table = measure.load(table_path)
-    time_us = table["time"] * 1e6
-    figure, (current, voltage) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5), dpi=100)
-    current.plot(time_us, measure.column(table, "ielectrode") * 1e3, linewidth=0.8)
-    current.set_ylabel("I(STIM) (mA)")
-    current.set_title("Three pulses into 1 kOhm + 10 nF, tt (channel bench)")
-    voltage.plot(time_us, measure.column(table, "v(stim)"), linewidth=0.8, label="STIM")
-    voltage.plot(time_us, measure.column(table, "v(ret)"), linewidth=0.8, label="RET")
-    voltage.plot(time_us, measure.column(table, "v(e)") - measure.column(table, "v(ret)"),
-                 linewidth=0.8, label="across 10 nF")
-    voltage.set_ylabel("V")
-    voltage.set_xlabel("time (us)")
-    voltage.legend(loc="upper right", fontsize=8)
-    save(figure, (current, voltage), png)
+    plot_channel.draw(table_path, png, "Three pulses into 1 kOhm + 10 nF, tt (channel bench)")
 
 
 def plot_full_scale(currents, png):

@@ -19,8 +19,8 @@ class MeasureError(Exception):
 
 
 # TABLES
-def load(path):
-    """Read an ngspice wrdata table written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Columns of an ngspice wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such table")
     with open(path) as handle:
@@ -28,8 +28,6 @@ def load(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two rows")
     names = lines[0]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: header does not start with time")
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -41,9 +39,17 @@ def load(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def load(path):
+    """A transient table: its first column is time, and time never runs backwards."""
+    table = read_columns(path)
+    if next(iter(table)) != "time":
+        raise MeasureError(f"{path}: header does not start with time")
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return table
 
 
 def column(table, name):

@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import bunstim_model as model  # noqa: E402
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 FIRST_CATHODIC = 2.25e-6  # fifth rising clock edge of the channel harness
@@ -39,25 +41,10 @@ class BenchError(Exception):
 # NGSPICE OUTPUT
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no such table")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two rows")
-    names = lines[0]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: a value is not finite")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    try:
+        return measure.read_columns(path)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 FIGURE = re.compile(r"^\s*([A-Za-z][\w.\[\]()#-]*)\s*=\s*(\S+)\s*$")
