@@ -23,7 +23,7 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
 
 ## Results
 
-The DAC and sink unit array (bunstim_array) is drawn and extracted, capacitance only, and the full-scale and droop rows run on its extraction. Every other block is simulated from its schematic, with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`) on a clean clone of commit e4d88fa, read from `build/signoff/bunstim/spec/table.md`. Later commits add the datasheet and change only documents, the datasheet generator's wording and the pending list, which is now empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Both configurations ended in SIGNOFF PASS in that run. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
+The DAC and sink unit array (bunstim_array) is drawn and extracted, capacitance only, and the full-scale and droop rows run on its extraction. Every other block is simulated from its schematic, with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`) on a clean clone of commit e4d88fa, read from `build/signoff/bunstim/spec/table.md`. Later commits add the datasheet, change documents, the datasheet generator's wording and the pending list, which is now empty, and move the reading of ngspice tables and the drawing of the channel plot into one place each (the model and converge_m65 benches gave the same figures at tt after that move). The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Both configurations ended in SIGNOFF PASS in that run. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
