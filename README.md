@@ -73,6 +73,11 @@ The plot is drawn by `make datasheet` from the channel bench at tt in the CI run
 
 `make model RES=85m` prints one cycle per line at tt from the given residual, then a table of 400-cycle trains from that residual over loads of 0.2 to 2.6 times nominal (R times k, C divided by k), and the time of 10,000 cycles. From +85 mV at the parameters of tt in the CI run the first window decodes 111, the next pulse is modulated and the residual is 3.25 mV after the second cycle. Balancing converges up to k = 1.6 and fails beyond, because the sink leaves compliance when 1.4 mA times R plus the electrode's swing comes near VHV (`doc/notes/load-compliance.md`). 10,000 cycles took 1.86 s.
 
+The model leaves some things out, and we have not compared it with transistors there:
+- The op-amp and preamplifier offsets are read but drop out, because the chain stores its own offset. The systematic threshold errors that the thresholds bench sees (a few mV) are not in the model.
+- The phase mismatch and the adjustment shares come from high-range pulses of the output stage, so the agreement row mainly checks the window, the chain's draw and how the parts combine, and low-range trains are not checked against transistors. Three cycles from +85 and -65 mV at tt agreed with converge_p85 and converge_m65 within 0.21 mV (one comparison on the tree before the bias enable).
+- The noise estimate leaves out kT/C of the two store capacitors, and the fully-on 5 V devices outside the signal path, which read nan in .noise and are listed in the bench's output.
+
 ### Sequencer layout
 
 `flow/config.mk` and `flow/constraint.sdc` take the sequencer through the stock OpenROAD flow on sky130hd (`make flow`, the `flow` bench), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5% derate and the 2 MHz clock. `tools/flow_figures.py` reads the flow's own reports, and `flow/corner_slack.tcl` reads each corner's slack again with that corner's Liberty alone. The flow's `make lvs` fails as installed and is not used.
