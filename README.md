@@ -75,7 +75,7 @@ The plot is drawn by `make datasheet` from the channel bench at tt in the CI run
 
 The model leaves some things out, and we have not compared it with transistors there:
 - The op-amp and preamplifier offsets are read but drop out, because the chain stores its own offset. The systematic threshold errors that the thresholds bench sees (a few mV) are not in the model.
-- The phase mismatch and the adjustment shares come from high-range pulses of the output stage, so the agreement row mainly checks the window, the chain's draw and how the parts combine, and low-range trains are not checked against transistors. Three cycles from +85 and -65 mV at tt agreed with converge_p85 and converge_m65 within 0.21 mV (one comparison on the tree before the bias enable).
+- The phase mismatch and the adjustment shares come from high-range pulses of the output stage, so the agreement row mainly checks the window, the chain's draw and how the parts combine, and low-range trains are not checked against transistors. Three cycles from +85 and -65 mV at tt agreed with converge_p85 and converge_m65 within 0.21 mV in one comparison by hand, whose transistor runs were made about 10 minutes before the parameters while the circuits were changing.
 - The noise estimate leaves out kT/C of the two store capacitors, and the fully-on 5 V devices outside the signal path, which read nan in .noise and are listed in the bench's output.
 
 ### Sequencer layout
