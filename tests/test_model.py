@@ -27,7 +27,7 @@ def ideal_parameters(**changes):
         "i_high": [200e-6 * code for code in range(1, 8)],
         "i_low": [50e-6 * code for code in range(1, 8)],
         "i_or_high": 75e-6, "i_pm_high": 80e-6, "i_or_low": 18.75e-6, "i_pm_low": 20e-6,
-        "mismatch": 0.0,
+        "mismatch": 0.0, "mismatch_charge": 0.0, "modulation_share": 1.0, "regulation_share": 1.0,
         "chain": {"gain": 4.0, "opamp_offset": 0.0, "preamp_offset": 0.0, "drain_current": 0.0,
                   "drain_conductance": 0.0, "mid": 0.9,
                   "taps": [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)]},
@@ -175,6 +175,13 @@ class Parameters(unittest.TestCase):
         del parameters["i_or_high"]
         with self.assertRaises(model.ModelError):
             model.Channel.from_parameters(parameters)
+
+    def test_missing_share_fails(self):
+        for key in ("modulation_share", "regulation_share", "mismatch", "mismatch_charge"):
+            parameters = ideal_parameters()
+            del parameters[key]
+            with self.assertRaises(model.ModelError, msg=key):
+                model.Channel.from_parameters(parameters)
 
     def test_missing_and_garbled_files_fail(self):
         with self.assertRaises(model.ModelError):
