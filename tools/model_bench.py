@@ -498,6 +498,8 @@ def main():
         # PHASE MISMATCH
         # The net charge of the output stage's own pulses at codes 111 and 001 that the sink
         # curves do not explain, split into a fixed charge and a share of the phase charge.
+        # The sink curves alone first, with no mismatch and whole shares.
+        parameters.update(mismatch=0.0, mismatch_charge=0.0, modulation_share=1.0, regulation_share=1.0)
         channel = model.Channel.from_parameters(parameters)
         load = model.Load()
         unexplained = {}
