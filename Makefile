@@ -78,16 +78,16 @@ flow:
 	@grep '^[a-z_]* = ' $(FLOW_WORK)/slack_fast.log
 
 # SIMULATION
-typ: netlist
+typ: netlist layout
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) tools/plot_channel.py build/signoff/bunstim.sim.channel/spec/channel/tt/cycles.txt build/typ/channel_tt.png
 	@echo "plot: build/typ/channel_tt.png"
 
-corners: netlist
+corners: netlist layout
 	set -e; for bench in $(ANALOG_BENCHES); do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
-mc: netlist
+mc: netlist layout
 	signoff sim $(CONFIG) balance --corner tt --samples 20
 	signoff sim $(CONFIG) balance_low --corner tt --samples 20
 	signoff sim $(CONFIG) thresholds --corner tt --samples 30
@@ -99,7 +99,7 @@ mc: netlist
 RES ?= 0
 MODEL_PARAMS = $(firstword $(wildcard build/signoff/bunstim/spec/model/tt/params.json build/model/sim/spec/model/tt/params.json))
 
-model: netlist
+model: netlist layout
 	@params='$(MODEL_PARAMS)'; \
 	if [ -z "$$params" ]; then \
 	  signoff sim $(CONFIG) model --corner tt --out build/model/sim || exit 1; \
@@ -110,7 +110,7 @@ model: netlist
 
 # The datasheet is written from the last whole signoff runs, which it makes first if none has run.
 datasheet:
-	@test -f build/signoff/bunstim/report.json -a -f build/signoff/bunstim_array/report.json || $(MAKE) check
+	@( for config in $(CONFIGS); do test -f build/signoff/$$(basename $$config .toml)/report.json || exit 1; done ) || $(MAKE) check
 	$(PYTHON) tools/datasheet.py --runs build/signoff --out doc
 
 # Each block's shortest bench once at the crossings of the specification's ranges
@@ -123,32 +123,37 @@ crossings: netlist layout
 	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0; done
 
 # Recorded runs: reset, EN low, low-range classification and the supply ramps, at every corner
-records: netlist
+records: netlist layout
 	set -e; for bench in reset_hold en_drop classify_low vhv_ramp vdda_ramp; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # LAYOUT
-# Magic reads the script from a closed stdin, so a Tcl error ends the run without a GDS.
+# Every block with a Magic script is drawn, checked and extracted. Magic reads the script from
+# a closed stdin, so a Tcl error ends the run without a GDS.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/bunstim_*.tcl)))
+GDS := $(DRAWN:%=build/layout/%.gds)
+PEX_BENCHES := dac_high balance_low thresholds
 
-layout: build/layout/bunstim_array.gds
+layout: $(GDS)
 
-build/layout/bunstim_array.gds: layout/bunstim_array.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/bunstim_array.log 2>&1
-	@grep '^source wiring\|^  [lwm][a-z]* ' build/layout/bunstim_array.log
-	@test -s $@ || { tail -n 20 build/layout/bunstim_array.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@grep '^source wiring\|^  [lwm][a-z]* \|^layout: ' build/layout/$*.log || true
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
-# DRC and LVS of the drawn array, then its extraction and a dac_high run on it
+# DRC and LVS of each drawn block, its extraction, then the channel benches that read them
 pex: netlist layout
-	signoff run signoff/bunstim_array.toml --only drc,lvs
-	signoff extract signoff/bunstim_array.toml
-	signoff sim $(CONFIG) dac_high --corner tt --samples 0
+	set -e; for cell in $(DRAWN); do \
+	  signoff run signoff/$$cell.toml --only drc,lvs; \
+	  signoff extract signoff/$$cell.toml; done
+	set -e; for bench in $(PEX_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0; done
 
-# The picture is committed beside the README.
+# The pictures are committed beside the README.
 layout_plot: layout
-	$(PYTHON) tools/plot_layout.py build/layout/bunstim_array.gds doc/bunstim_array.png
+	set -e; for cell in $(DRAWN); do $(PYTHON) tools/plot_layout.py build/layout/$$cell.gds doc/$$cell.png; done
 
 # TESTS
 unit:
