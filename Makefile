@@ -21,7 +21,15 @@ all: netlist
 
 # NETLISTS
 # One xschem at a time with its undo in memory, since parallel starts can cut a netlist short.
-netlist: $(NETLISTS) rtl
+# A drawn block's bench runs its schematic beside its extraction, so it gets a renamed copy.
+COMPARED := bunstim_hbridge bunstim_comparator
+SCHEMATIC_COPIES := $(COMPARED:%=build/netlist/%_schematic.spice)
+
+netlist: $(NETLISTS) $(SCHEMATIC_COPIES) rtl
+
+build/netlist/%_schematic.spice: build/netlist/%.spice
+	sed -e 's/^\.subckt $* /.subckt $*_schematic /' $< >$@
+	@grep -q '^\.subckt $*_schematic ' $@ || { echo "no renamed subcircuit in $@"; rm -f $@; exit 1; }
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
