@@ -10,12 +10,15 @@ import klayout.lay as lay
 # SKY130 DRAWING LAYERS
 # Name, layer, datatype, colour and KLayout stipple (0 solid, 1 hollow, 5 sparse dots).
 LAYERS = [
+    ("capm", 89, 44, 0x9467bd, 1),
+    ("met4", 71, 20, 0xbcbd22, 1),
     ("met3", 70, 20, 0x17becf, 1),
     ("met2", 69, 20, 0xff7f0e, 5),
     ("met1", 68, 20, 0x1f77b4, 5),
     ("poly", 66, 20, 0xd62728, 0),
     ("diff", 65, 20, 0x2ca02c, 0),
     ("tap", 65, 44, 0x8c564b, 0),
+    ("nwell", 64, 20, 0xc7c7c7, 1),
 ]
 
 
