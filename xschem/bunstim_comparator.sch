@@ -223,16 +223,6 @@ C {lab_pin.sym} 380 2000 0 1 {name=l132 lab=QB}
 C {lab_pin.sym} 420 2030 0 0 {name=l133 lab=VSS}
 C {lab_pin.sym} 420 2000 0 0 {name=l134 lab=VSS}
 T {buffer to the sequencer input} 440 2040 0 0 0.2 0.2 {}
-T {WIRE LOADS} 0 2200 0 0 0.4 0.4 {}
-C {capa.sym} 0 2300 0 0 {name=CW_PA value=5f m=1}
-C {lab_pin.sym} 0 2270 0 0 {name=l135 lab=PA}
-C {lab_pin.sym} 0 2330 0 0 {name=l136 lab=VSS}
-C {capa.sym} 400 2300 0 0 {name=CW_PB value=5f m=1}
-C {lab_pin.sym} 400 2270 0 0 {name=l137 lab=PB}
-C {lab_pin.sym} 400 2330 0 0 {name=l138 lab=VSS}
-C {capa.sym} 800 2300 0 0 {name=CW_OUT value=10f m=1}
-C {lab_pin.sym} 800 2270 0 0 {name=l139 lab=OUT}
-C {lab_pin.sym} 800 2330 0 0 {name=l140 lab=VSS}
 T {OFFSET STORE} 0 2500 0 0 0.4 0.4 {}
 T {With CHEN high and MEAS low the subtractor inputs are held at VSS, so SUB carries the chain's own offset. Both coupling capacitors are referred to the string centre then and float once MEAS rises, so each threshold is set by tap minus centre alone.} 0 2540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2700 0 0 {name=MSTP1 W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
@@ -285,9 +275,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3300 0 0 {name=CSN model=cap_mim_m3_1 W=22
 C {lab_pin.sym} 400 3270 0 0 {name=l230 lab=XN}
 C {lab_pin.sym} 400 3330 0 0 {name=l231 lab=INN}
 T {matches CSP. Bottom plate on the driven side} 420 3340 0 0 0.2 0.2 {}
-C {capa.sym} 800 3300 0 0 {name=CW_XP value=5f m=1}
-C {lab_pin.sym} 800 3270 0 0 {name=l232 lab=XP}
-C {lab_pin.sym} 800 3330 0 0 {name=l233 lab=VSS}
-C {capa.sym} 1200 3300 0 0 {name=CW_XN value=5f m=1}
-C {lab_pin.sym} 1200 3270 0 0 {name=l234 lab=XN}
-C {lab_pin.sym} 1200 3330 0 0 {name=l235 lab=VSS}
