@@ -265,16 +265,3 @@ C {lab_pin.sym} 780 1600 0 1 {name=l164 lab=VHV}
 C {lab_pin.sym} 820 1630 0 0 {name=l165 lab=VSS}
 C {lab_pin.sym} 820 1600 0 0 {name=l166 lab=VSS}
 T {keeper: BL low without VDDA, so the bottom switch powers up open} 840 1640 0 0 0.2 0.2 {}
-T {WIRE LOADS} -20 1780 0 0 0.4 0.4 {}
-C {capa.sym} 0 1900 0 0 {name=CW_STIM value=0.5p m=1}
-C {lab_pin.sym} 0 1870 0 0 {name=l151 lab=STIM}
-C {lab_pin.sym} 0 1930 0 0 {name=l152 lab=VSS}
-C {capa.sym} 400 1900 0 0 {name=CW_RET value=0.5p m=1}
-C {lab_pin.sym} 400 1870 0 0 {name=l153 lab=RET}
-C {lab_pin.sym} 400 1930 0 0 {name=l154 lab=VSS}
-C {capa.sym} 800 1900 0 0 {name=CW_SNK value=0.2p m=1}
-C {lab_pin.sym} 800 1870 0 0 {name=l155 lab=SNK}
-C {lab_pin.sym} 800 1930 0 0 {name=l156 lab=VSS}
-C {capa.sym} 1200 1900 0 0 {name=CW_CS value=0.2p m=1}
-C {lab_pin.sym} 1200 1870 0 0 {name=l157 lab=CS}
-C {lab_pin.sym} 1200 1930 0 0 {name=l158 lab=VSS}
