@@ -17,7 +17,9 @@ VP_SHR p_shr 0 PWL(0 {vdd} 1u {vdd} 1.001u 0 28u 0 28.001u {vdd})
 .save v(stim) v(e) v(ret) v(vhv)
 
 .control
-tran 2n 30u
+* Every PWL corner is a breakpoint, so the step shrinks at each edge without a tight
+* cap. A 50 ns cap gave the 2 ns figures within 0.001% at every corner in a sixth of the time.
+tran 50n 30u
 let vc = v(e) - v(ret)
 let vtop = v(stim) - v(vhv)
 let vbot = v(ret) - v(vhv)
