@@ -61,7 +61,7 @@ proc via2_at {x y} {
 
 # NETS
 # A key with % is one net in each half: STIM side (bit 1) and RET side (bit 0).
-set global_nets {VHV VDDA VSS SHS SHR IBCAS VCG NBS BEN CS SNK}
+set global_nets {VHV VDDA VSS SHS SHR IBCAS VCG NBS BEN}
 
 proc net_of {key} {
   global side
@@ -70,7 +70,6 @@ proc net_of {key} {
   }
   set stim [expr {$side > 0}]
   switch -- $key {
-    E%   { return [expr {$stim ? "STIM" : "RET"}] }
     TOP% { return [expr {$stim ? "TOPS" : "TOPR"}] }
     BOT% { return [expr {$stim ? "BOTS" : "BOTR"}] }
     SH%  { return [expr {$stim ? "SHS" : "SHR"}] }
@@ -268,12 +267,13 @@ set rows {
   }
 }
 
-# Power switches from the axis outwards: bottom, short and top switch. The electrode
-# takes the odd strips, the smaller set, so it carries the least junction.
+# Power switches from the axis outwards: bottom (source SNK), short (VSS) and top (VHV)
+# switch. The electrode takes the odd strips, the smaller set, so it carries the least
+# junction.
 set power_row {
-  MB nhv 10 0.5 6 GB% SNK
-  MS nhv 10 0.5 8 GS% VSS
-  MT phv 10 0.5 10 GT% VHV
+  MB nhv 10 0.5 6 GB%
+  MS nhv 10 0.5 8 GS%
+  MT phv 10 0.5 10 GT%
 }
 
 # The cascode-gate stack, left to right, centred on the axis
@@ -328,7 +328,7 @@ proc row_width {devices start} {
 }
 
 set channel_keys(power) {GT% GS% GB% VSS}
-set half_width [row_width [concat {*}[lmap {inst kind w l nf gate electrode} $power_row \
+set half_width [row_width [concat {*}[lmap {inst kind w l nf gate} $power_row \
   {list $inst $kind $w $l $nf {} {} {}}]] $power_gap]
 foreach {name devices} $rows {
   set channel_keys($name) [row_keys $devices]
@@ -622,7 +622,7 @@ trunk_reach VSS $bus_low
 # POWER ROW
 set power_bottom [expr {$bus_high + $row_gap + 0.40}]
 set power_height 0
-foreach {inst kind w l nf gate source} $power_row {
+foreach {inst kind w l nf gate} $power_row {
   lassign [half_size $kind $w $l $nf] half_x half_y
   set power_height [expr {max($power_height, 2 * $half_y)}]
 }
@@ -636,7 +636,7 @@ foreach half {1 -1} {
   set side $half
   set edge [expr {-$power_gap}]
   set last ""
-  foreach {inst kind w l nf gate source} $power_row {
+  foreach {inst kind w l nf gate} $power_row {
     if {$last ne ""} {
       set edge [expr {$edge - [gap_between $last $kind]}]
     }
