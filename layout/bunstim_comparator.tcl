@@ -43,14 +43,14 @@ set devices {
   CDUM0    cap_mim_m3_1  {w 22 l 22}    {VSS VSS}
   CSP      cap_mim_m3_1  {w 22 l 22}    {XP INP}
   MZP      nfet_01v8_lvt {w 1 l 0.15}   {XP STORE MID VSS}
-  M1A      nfet_01v8_lvt {w 8 l 2}      {PA XP TAIL VSS}
+  M1A      nfet_01v8_lvt {w 8 l 2}      {TAIL XP PA VSS}
   M2A      nfet_01v8_lvt {w 8 l 2}      {PB XN TAIL VSS}
-  M2B      nfet_01v8_lvt {w 8 l 2}      {PB XN TAIL VSS}
+  M2B      nfet_01v8_lvt {w 8 l 2}      {TAIL XN PB VSS}
   M1B      nfet_01v8_lvt {w 8 l 2}      {PA XP TAIL VSS}
   M1C      nfet_01v8_lvt {w 8 l 2}      {TAIL XP PA VSS}
-  M2C      nfet_01v8_lvt {w 8 l 2}      {TAIL XN PB VSS}
+  M2C      nfet_01v8_lvt {w 8 l 2}      {PB XN TAIL VSS}
   M2D      nfet_01v8_lvt {w 8 l 2}      {TAIL XN PB VSS}
-  M1D      nfet_01v8_lvt {w 8 l 2}      {TAIL XP PA VSS}
+  M1D      nfet_01v8_lvt {w 8 l 2}      {PA XP TAIL VSS}
   MZN      nfet_01v8_lvt {w 1 l 0.15}   {MID STORE XN VSS}
   CSN      cap_mim_m3_1  {w 22 l 22}    {XN INN}
   CDUM1    cap_mim_m3_1  {w 22 l 22}    {VSS VSS}
@@ -58,39 +58,45 @@ set devices {
   RLB0     res_high_po_0p69 {w 0.69 l 52 nx 5 snake 1} {VDDM RLB_MID VSS}
   RLB1     res_high_po_0p69 {w 0.69 l 52 nx 5 snake 1} {RLB_MID PB VSS}
   RLA1     res_high_po_0p69 {w 0.69 l 52 nx 5 snake 1} {RLA_MID PA VSS}
-  MCT      nfet_01v8     {w 0.5 l 1}    {SRC CLK VSS VSS}
-  MA       nfet_01v8     {w 4 l 0.5}    {XA PA SRC VSS}
-  MB       nfet_01v8     {w 4 l 0.5}    {XB PB SRC VSS}
-  MNA      nfet_01v8     {w 1 l 0.3}    {LA LB XA VSS}
-  MNB_X    nfet_01v8     {w 1 l 0.3}    {LB LA XB VSS}
-  MPA      pfet_01v8     {w 1 l 0.3}    {LA LB VDDM VDDM}
-  MPB      pfet_01v8     {w 1 l 0.3}    {LB LA VDDM VDDM}
-  MRA      pfet_01v8     {w 0.5 l 0.15} {LA CLK VDDM VDDM}
-  MRB      pfet_01v8     {w 0.5 l 0.15} {LB CLK VDDM VDDM}
   MRXA     pfet_01v8     {w 0.5 l 0.15} {XA CLK VDDM VDDM}
-  MRXB     pfet_01v8     {w 0.5 l 0.15} {XB CLK VDDM VDDM}
-  MQP1     pfet_01v8     {w 1 l 0.15}   {Q LB VDDM VDDM}
-  MQP2     pfet_01v8     {w 1 l 0.15}   {Q QB VDDM VDDM}
-  MQN1     nfet_01v8     {w 1 l 0.15}   {Q LB QS VSS}
-  MQN2     nfet_01v8     {w 1 l 0.15}   {QS QB VSS VSS}
-  MQBP1    pfet_01v8     {w 1 l 0.15}   {QB LA VDDM VDDM}
+  MRA      pfet_01v8     {w 0.5 l 0.15} {LA CLK VDDM VDDM}
+  MPA      pfet_01v8     {w 1 l 0.3}    {LA LB VDDM VDDM}
+  MNA      nfet_01v8     {w 1 l 0.3}    {LA LB XA VSS}
+  MA       nfet_01v8     {w 4 l 0.5}    {XA PA SRC VSS}
+  MCT      nfet_01v8     {w 0.5 l 1}    {SRC CLK VSS VSS}
+  MB       nfet_01v8     {w 4 l 0.5}    {SRC PB XB VSS}
+  MNB_X    nfet_01v8     {w 1 l 0.3}    {XB LA LB VSS}
+  MPB      pfet_01v8     {w 1 l 0.3}    {VDDM LA LB VDDM}
+  MRB      pfet_01v8     {w 0.5 l 0.15} {VDDM CLK LB VDDM}
+  MRXB     pfet_01v8     {w 0.5 l 0.15} {VDDM CLK XB VDDM}
+  MQN2     nfet_01v8     {w 1 l 0.15}   {VSS QB QS VSS}
+  MQN1     nfet_01v8     {w 1 l 0.15}   {QS LB Q VSS}
+  MQP1     pfet_01v8     {w 1 l 0.15}   {VDDM LB Q VDDM}
+  MQP2     pfet_01v8     {w 1 l 0.15}   {VDDM QB Q VDDM}
   MQBP2    pfet_01v8     {w 1 l 0.15}   {QB Q VDDM VDDM}
+  MQBP1    pfet_01v8     {w 1 l 0.15}   {QB LA VDDM VDDM}
   MQBN1    nfet_01v8     {w 1 l 0.15}   {QB LA QBS VSS}
   MQBN2    nfet_01v8     {w 1 l 0.15}   {QBS Q VSS VSS}
   MOP      pfet_01v8     {w 2 l 0.15}   {OUT QB VDDM VDDM}
   MON      nfet_01v8     {w 1 l 0.15}   {OUT QB VSS VSS}
 }
 
-# The store section is mirrored about the middle of the input pair, so XP and XN meet
-# mirror images of the same neighbours. A mirrored transistor has its ring pin on the right.
-set mirrored {M1C M2C M2D M1D MZN CSN CDUM1}
+# The store section is mirrored about the middle of the input pair, and the latch and
+# the SR latch about their own middles, so each node of a differential pair meets mirror
+# images of its twin's neighbours. In the input pair every drain faces the other side's
+# drain. A mirrored transistor has its ring pin on the right.
+set mirrored {M2A M1B M2C M1D MZN CSN CDUM1 MB MNB_X MPB MRB MRXB MQBP2 MQBP1 MQBN1 MQBN2}
+set spacers {MRXA 3.0 MQN2 3.0 MOP 3.0}   ;# extra room, so the sections' edge stubs meet no signal
 
-# Tracks from the row upward. XP and XN run last, between two VSS tracks, so that no
-# other net's stub passes under them and both see the same neighbours.
+# Tracks from the row upward. Each differential pair runs between two supply tracks.
+# A supply stub rises to its main track, the last of its net, and takes a via at every
+# track of its net on the way. XP and XN run last, between two VSS tracks, so that no
+# other net's stub passes under them.
 set tracks {
-  VDDM EN ENB IB BP NB TAIL MEAS NST STORE MID INP INN RLA_MID RLB_MID PA PB SRC CLK
-  XA XB LA LB Q QB QS QBS OUT VSS XP XN VSS_SHIELD
+  EN ENB IB BP NB MEAS NST STORE INP INN RLA_MID RLB_MID SRC CLK QS QBS OUT
+  VSS_A PA PB VDDM_A XA XB VSS_B LA LB VDDM_B Q QB VSS_C TAIL MID VDDM VSS XP XN VSS_SHIELD
 }
+set supply_tracks {VSS {VSS_A VSS_B VSS_C} VDDM {VDDM_A VDDM_B}}
 set ports {VDDM VSS INP INN MID CLK EN MEAS IB OUT}
 
 # PLACEMENT
@@ -148,6 +154,10 @@ foreach {name device parameters nets} $devices {
     set ring_x 3.335
   } else {
     set ring_x $half_x
+  }
+
+  if {[dict exists $spacers $name]} {
+    set x_next [expr {$x_next + [dict get $spacers $name]}]
   }
 
   # ring's left edge on the footprint
@@ -261,6 +271,23 @@ foreach net $tracks {
   }
 }
 
+# Both tracks of a differential pair span the same length.
+foreach {net twin} {PA PB XA XB LA LB Q QB QS QBS} {
+  set low [expr {min($span_low($net), $span_low($twin))}]
+  set high [expr {max($span_high($net), $span_high($twin))}]
+  foreach name [list $net $twin] {
+    set span_low($name) $low
+    set span_high($name) $high
+  }
+}
+
+foreach {net extra} $supply_tracks {
+  foreach name $extra {
+    set span_low($name) $span_low($net)
+    set span_high($name) $span_high($net)
+  }
+}
+
 foreach x [list [expr {$store_low - 1.0}] [expr {$store_high + 1.0}]] {
   set y [expr {$track_y(VSS) - 0.20}]
   rect metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$track_y(VSS_SHIELD) + 0.20}]
@@ -284,6 +311,11 @@ foreach stub $stubs {
   set y $track_y($net)
   rect metal2 [expr {$x - 0.14}] $bottom [expr {$x + 0.14}] [expr {$y + 0.20}]
   cut via2 $x $y 0.14
+  if {[dict exists $supply_tracks $net]} {
+    foreach name [dict get $supply_tracks $net] {
+      cut via2 $x $track_y($name) 0.14
+    }
+  }
 }
 foreach stub $plate_stubs {
   lassign $stub x bottom width net
