@@ -341,7 +341,7 @@ foreach net $ports {
 }
 
 # STORE NODES
-# Drawn wiring of XP and XN, which the layout keeps equal.
+# Drawn wiring of XP and XN. Each XN stub runs one track further, over the XP track.
 foreach net {XP XN} {
   set m2_length 0.0
   set m4_length 0.0
