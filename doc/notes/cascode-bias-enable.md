@@ -34,6 +34,6 @@ The runs below have the array extracted and the other blocks as schematics. Each
 | en_drop | charge left 100 us after EN falls | 0.3 pC at tt | 0.32 pC | | |
 | reset_hold | charge left 100 us after an 80 us reset | -9.6 pC at tt | -9.59 pC | | |
 
-dac_high raises BEN 1.5 us before its steering edge, as the sequencer does, from an operating point with BEN low. Its full scale and droop are read from 1 us into the phase, so they include the wake-up of VCG.
+dac_high raises BEN 1.5 us before its steering edge, as the sequencer does, from an operating point with BEN low. Its full scale is averaged from 3 to 11.5 us and its droop is read at those two times, so both start 1 us after the steering edge and 2.5 us after BEN rises. They see VCG settled, not its wake-up. The wake-up is in the balance figures, which take the charge of the whole cathodic phase from the electrode with BEN raised at the same time, and in the channel figures, where the sequencer raises BEN.
 
 Note that signoff takes 0.0007 uA at ss_cold for a missing unit prefix and leaves the idle row unmeasured there, unless the idle bench lists i_idle_ua in as_printed.
