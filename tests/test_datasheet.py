@@ -65,5 +65,26 @@ class TableTest(unittest.TestCase):
             datasheet.read_table(case("datasheet_values.csv"))
 
 
+class ExtractedTest(unittest.TestCase):
+    def test_blocks_with_a_layout_in_order(self):
+        self.assertEqual(datasheet.extracted_blocks(case("datasheet_cells.toml")), ["bunstim_array", "bunstim_hbridge"])
+
+    def test_no_layout_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.extracted_blocks(case("datasheet_no_layout.toml"))
+
+    def test_garbled_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.extracted_blocks(case("datasheet_garbled.toml"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.extracted_blocks(case("no_such.toml"))
+
+    def test_missing_block_run_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.drawn_block(CASES, "bunstim_hbridge")
+
+
 if __name__ == "__main__":
     unittest.main()
