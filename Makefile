@@ -130,9 +130,10 @@ crossings: netlist layout
 	set -e; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0; done
 
-# Recorded runs: reset, EN low, low-range classification and the supply ramps, at every corner
+# Recorded runs: reset, EN low, classification in the low range and after a code 111 pulse,
+# and the supply ramps, at every corner
 records: netlist layout
-	set -e; for bench in reset_hold en_drop classify_low vhv_ramp vdda_ramp; do for corner in $(CORNERS); do \
+	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # LAYOUT

@@ -19,24 +19,38 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def run(environment):
+def run(environment, arguments=()):
     errors = io.StringIO()
     output = io.StringIO()
     with mock.patch.dict(os.environ, environment, clear=False), contextlib.redirect_stderr(errors), \
             contextlib.redirect_stdout(output):
-        return classify_runs.main([]), output.getvalue(), errors.getvalue()
+        return classify_runs.main(list(arguments)), output.getvalue(), errors.getvalue()
 
 
-def fake_ngspice(log_case, table_case="classify_001.txt"):
+def fake_ngspice(log_case, table_case="classify_001.txt", own_case="classify_own_3mv.txt", decks=None):
     # Stands in for ngspice: writes the given log and the deck's table, and exits 0.
     def fake(command, cwd, stdout, stderr):
         deck = command[-1]
         with open(case(log_case)) as source:
             stdout.write(source.read())
         name = os.path.basename(deck)[:-len(".sp")]
-        shutil.copy(case(table_case), os.path.join(cwd, f"{name}.txt"))
+        if decks is not None:
+            with open(deck) as source:
+                decks[name] = source.read()
+        table = own_case if name == "classify_own" else table_case
+        shutil.copy(case(table), os.path.join(cwd, f"{name}.txt"))
         return subprocess.CompletedProcess(command, 0)
     return fake
+
+
+def deck_parameter(deck, name):
+    for line in deck.splitlines():
+        if line.startswith(".param "):
+            for field in line.split()[1:]:
+                key, _, value = field.partition("=")
+                if key == name:
+                    return float(value)
+    raise AssertionError(f"no parameter {name} in the deck")
 
 
 class CheckLog(unittest.TestCase):
@@ -99,6 +113,57 @@ class ClassifyRuns(unittest.TestCase):
                 self.assertEqual(status, 1)
                 self.assertIn("classify:", errors)
                 self.assertNotIn("code_m65", output)
+
+
+class PulseCode(unittest.TestCase):
+    # The own-residual case table leaves +3 mV at the read; the others read -65 mV.
+    def run_code(self, arguments, own_case="classify_own_3mv.txt"):
+        decks = {}
+        with tempfile.TemporaryDirectory() as folder, \
+                mock.patch.object(classify_runs.subprocess, "run",
+                                  side_effect=fake_ngspice("cosim_clean.log", own_case=own_case, decks=decks)):
+            status, output, errors = run({"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": "header.spice",
+                                          "SIGNOFF_NETLIST": "cells.spice"}, arguments)
+        return status, output, errors, decks
+
+    def test_presets_take_off_the_pulse_residual(self):
+        status, output, errors, decks = self.run_code(["--code", "7"])
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(deck_parameter(decks["classify_own"], "residual"), 0.0)
+        expected = {"m65": -0.068, "m10": -0.013, "p35": 0.032, "p85": 0.082}
+        for name, preset in expected.items():
+            with self.subTest(name=name):
+                self.assertAlmostEqual(deck_parameter(decks[f"classify_{name}"], "residual"), preset, places=9)
+                self.assertEqual(deck_parameter(decks[f"classify_{name}"], "code"), 7)
+                self.assertIn(f"read_{name}_mv = -65\n", output)
+        self.assertIn("own_mv = 3\n", output)
+
+    def test_code_zero_keeps_the_presets(self):
+        status, output, errors, decks = self.run_code([])
+        self.assertEqual(status, 0, errors)
+        self.assertNotIn("classify_own", decks)
+        for name, preset in classify_runs.RESIDUALS.items():
+            with self.subTest(name=name):
+                self.assertEqual(deck_parameter(decks[f"classify_{name}"], "residual"), preset)
+                self.assertEqual(deck_parameter(decks[f"classify_{name}"], "code"), 0)
+        self.assertNotIn("own_mv", output)
+        self.assertNotIn("read_", output)
+
+    def test_low_range_at_code_seven(self):
+        status, _, errors, decks = self.run_code(["--code", "7", "--range", "low"])
+        self.assertEqual(status, 0, errors)
+        self.assertEqual(deck_parameter(decks["classify_p85"], "high_range"), 0)
+
+    def test_garbled_own_table_fails(self):
+        status, output, errors, decks = self.run_code(["--code", "7"], own_case="garbled.txt")
+        self.assertEqual(status, 1)
+        self.assertIn("classify:", errors)
+        self.assertEqual(list(decks), ["classify_own"])
+        self.assertNotIn("code_", output)
+
+    def test_code_out_of_range_fails(self):
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            classify_runs.main(["--code", "8"])
 
 
 if __name__ == "__main__":
