@@ -291,3 +291,76 @@ clean clone in a folder whose path has capitals.
        of the total, and the model bench lists them in its output.
      - ``model`` bench at every corner; unit test of the correction on a resistor network
      - fixed
+
+Review of the signed-off design
+-------------------------------
+
+The whole CI was run on a clean clone in a folder whose path has capitals, held-out residual
+and load cases were run on transistors and against the model, and the landed circuits, benches
+and model were read. The two findings on the model (SD-1, SD-2) are repaired by later work and
+get their rows then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - SD-3
+     - No run showed the op-amp's stability in the store state. With CHEN high and MEAS low the
+       subtractor output drives the whole 1 pF store capacitor into MID, and the amplifier wakes
+       in that state and must settle to the value that it stores.
+     - moderate
+     - ``opamp_ac`` runs both states and prints the worse as ``pm_deg``. MID and the tap come
+       from the string itself, not from an ideal source. The store state reads 66.4, 72.5 and
+       60.1 degrees at tt, ss_cold and ff_hot, 4.7 to 5.3 degrees below the measure state.
+     - ``opamp_ac`` at every corner (``pm_measure_deg``, ``pm_store_deg``), row ``opamp_pm``;
+       the note on the op-amp's store state
+     - fixed, with 0.09 degree of margin at ff_hot
+   * - SD-4
+     - The code rows are read after a pulse at code 000, so no 1.4 mA steer-off, bridge opening
+       or electrode swing comes before the store as it does in use.
+     - moderate
+     - A recorded run at code 111 in the high range. At each corner a first pulse from 0 mV
+       gives the residual that the pulse leaves (2.58 mV at tt), and each preset is the wanted
+       residual less that, so the window reads -65, -10, +35 and +85 mV.
+     - Record ``classify_111`` at every corner (``make records``); unit tests of the presets
+     - fixed; the codes are 001, 011, 101 and 111 at every corner
+   * - SD-5
+     - The fault ``top_switch_early`` was caught by ``charge_mismatch``, so every CI reran its
+       60 mismatch samples (1,580 s), and ``thresholds``, ``balance`` and ``balance_low`` took
+       most of the remaining CPU time.
+     - serious (run time)
+     - The fault is aimed at the project row ``charge_mismatch_nominal`` (balance at every
+       corner, no samples), which reads 1.38 to 1.77% under the fault. Because the channel
+       simulates the drawn bridge's extraction, the fault's copy runs the bridge from its
+       patched schematic. The balance pulse caps its step at 50 ns in place of 2 ns, since
+       every edge is a breakpoint. Both balance figures moved by under 0.001% at every corner,
+       and a run takes about a seventh of the time. ``thresholds`` keeps its 20 ns cap,
+       because 50 ns moved two thresholds by one bisection step (0.156 mV) against 0.6 mV of
+       margin at ff_hot.
+     - Fault check of ``charge_mismatch_nominal``; one run of each balance bench before and
+       after at every corner
+     - fixed for the fault and the balance benches; the whole CI time is not measured yet
+   * - SD-6
+     - On a fresh clone ``make typ``, ``make model RES=85m`` and ``make mc`` stopped with no
+       ``build/layout/bunstim_array.gds``, because they did not depend on the layouts.
+     - serious (use)
+     - Every target that simulates depends on ``layout``.
+     - ``tests/test_make_targets.py`` in ``make unit``: in a copy of the tracked tree without
+       ``build/``, ``make -n`` of each target that simulates must run the recipe of every GDS
+       that the configuration's layout keys name before its first signoff command. The test
+       fails when make or git is missing.
+     - fixed
+   * - Minor
+     - The note on the cascode-gate bias enable said that ``dac_high`` sees VCG wake up, but it
+       averages from 3 to 11.5 us, 1 us after the steering edge.
+     - minor
+     - The note now says that ``dac_high`` reads the settled gate, and that ``balance`` and
+       ``channel`` see its wake-up. No row moves.
+     - The note on the cascode-gate bias enable
+     - fixed
