@@ -6,7 +6,8 @@
 .save v(stim) v(e) v(d2)
 
 .control
-tran 2n 14u
+* The PWL edges are breakpoints, so a 50 ns cap on the step keeps the 2 ns figures.
+tran 50n 14u
 let vr = v(e) - v(stim)
 meas tran v_fs avg vr from=3u to=11.5u
 meas tran v_1u find vr at=3u
