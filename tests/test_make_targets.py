@@ -42,7 +42,10 @@ def layout_paths(config_path):
 
 
 def dry_run(folder, target):
-    result = subprocess.run([tool("make"), "-n", target], cwd=folder, capture_output=True, text=True)
+    # A clean environment, so that make unit's own MAKEFLAGS and level do not reach the dry run.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run([tool("make"), "--no-print-directory", "-n", target], cwd=folder, capture_output=True,
+                            text=True, env=environment)
     if result.returncode != 0:
         raise AssertionError(f"make -n {target} failed:\n{result.stderr}")
     return result.stdout.splitlines()
