@@ -94,11 +94,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CC model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 400 570 0 0 {name=l53 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 400 630 0 0 {name=l54 sig_type=std_logic lab=CZ}
 T {1.8 pF sets GBW near 4 MHz, bottom plate on the low-impedance side} 420 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 600 0 0 {name=RZ L=80 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 600 0 0 {name=RZ L=120 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l55 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 800 630 0 0 {name=l56 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 600 0 1 {name=l57 sig_type=std_logic lab=VSS}
-T {40 kOhm, above 1/gm2, moves the zero into the left half-plane} 820 640 0 0 0.2 0.2 {}
+T {about 60 kOhm, so the left half-plane zero keeps 65 degrees in the store state at ff_hot, where 40 kOhm left 60} 820 640 0 0 0.2 0.2 {}
 T {WIRE LOADS} 0 700 0 0 0.4 0.4 {}
 C {capa.sym} 0 800 0 0 {name=CW_D2 value=10f m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l58 sig_type=std_logic lab=D2}
