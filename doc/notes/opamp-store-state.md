@@ -30,7 +30,7 @@ Each figure is one `signoff sim` run of the bench at the corner, no mismatch, be
 | classify, codes for -65, -10, +35 and +85 mV | tt | 001, 011, 101, 111 | 001, 011, 101, 111 |
 | 300 mV step to 0.1% after MEAS (hand transient) | tt, ss_cold, ff_hot | 1.92, 1.76, 1.65 us | 1.95, 1.97, 1.77 us |
 
-The thresholds bench resolves 0.156 mV, so every move in the table below is one or two steps of its bisection. The -75 mV threshold at ff_hot moved by one step, to -5.86 mV. Under mismatch it has the least margin of the seven (-7.40 mV against 8 mV in the CI run), so that row should be read again in the next whole run.
+The thresholds bench resolves 0.156 mV, so every move in the table below is one or two steps of its bisection. The -75 mV threshold at ff_hot moved by one step, to -5.86 mV. Under mismatch it has the least margin of the seven. A 30-sample run at ff_hot with the 120 um resistor reads -7.58 mV at three sigma against 8 mV (thr_m75_corners), where the CI run of the README gave -7.40 mV on an older tree. The other six read within 6.0 mV.
 
 | Threshold error (mV) | tt, 80 um | tt, 120 um | ff_hot, 80 um | ff_hot, 120 um |
 |---|---|---|---|---|
