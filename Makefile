@@ -133,7 +133,7 @@ crossings: netlist layout
 # Recorded runs: reset, EN low, classification in the low range and after a code 111 pulse,
 # and the supply ramps, at every corner
 records: netlist layout
-	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp; do for corner in $(CORNERS); do \
+	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp subtractor_settle; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 
 # LAYOUT

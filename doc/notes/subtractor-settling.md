@@ -6,7 +6,7 @@ Both terms scale with the pair's gate capacitance, so the pair is now 384 um2 an
 
 ## Settling with the longer zero-nulling resistor
 
-The zero-nulling resistor was later lengthened from 80 to 120 um for the store state (`opamp-store-state.md`), so we reran the step. The hand transient runs the subtractor, the string and the comparator as the thresholds bench does, with a +75 mV residual behind the electrode's 1 kOhm, MEAS 2 us after EN and the comparator held in reset on the centre tap. The electrode's 10 nF is raised to 1 uF to avoid reading its drift under the chain's draw as a settling error. The step is read to 0.3 mV (0.1%) of SUB's value 6 us after MEAS.
+The zero-nulling resistor was later lengthened from 80 to 120 um for the store state (`opamp-store-state.md`), so we reran the step. The record subtractor_settle (`make records`) runs the subtractor, the string and the comparator as the thresholds bench does, with a +75 mV residual behind the electrode's 1 kOhm, MEAS 2 us after EN and the comparator held in reset on the centre tap. The electrode's 10 nF is raised to 1 uF to avoid reading its drift under the chain's draw as a settling error. The step is read to 0.3 mV (0.1%) of SUB's value 6 us after MEAS.
 
 | RZ | tt | ss_cold | ff_hot |
 |---|---|---|---|
