@@ -42,23 +42,37 @@ C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 lab=VSS}
 T {about 50 Ohm, a 0.5 mV drop at 10 uA} 1640 40 0 0 0.2 0.2 {}
 T {STRING} 0 200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 300 0 0 {name=RS[17:0] L=20.1 mult=1 model=res_high_po_0p69 spiceprefix=X}
-C {lab_pin.sym} 0 270 0 0 {name=l17 lab=N[18:10],MID,N[8:1]}
-C {lab_pin.sym} 0 330 0 0 {name=l18 lab=N[17:10],MID,N[8:0]}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 300 0 0 {name=RS[17:10] L=20.1 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {lab_pin.sym} 0 270 0 0 {name=l17 lab=N[18:11]}
+C {lab_pin.sym} 0 330 0 0 {name=l18 lab=N[17:10]}
 C {lab_pin.sym} -20 300 0 1 {name=l19 lab=VSS}
 T {10 kOhm units, 180 kOhm in all for 10 uA} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 300 0 0 {name=RCENTRE L=18.705 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l38 lab=N[10]}
+C {lab_pin.sym} 400 330 0 0 {name=l39 lab=MID}
+C {lab_pin.sym} 380 300 0 1 {name=l40 lab=VSS}
+T {shortened by the resistance of RSHIFT, so the string total and the tap spacing stay as before} 440 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=RSHIFT[1:0] L=1.92 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {lab_pin.sym} 800 270 0 0 {name=l41 lab=MID}
+C {lab_pin.sym} 800 330 0 0 {name=l42 lab=N[9]}
+C {lab_pin.sym} 780 300 0 1 {name=l43 lab=VSS}
+T {MID sits about 680 Ohm (6.7 mV) above the T4 tap, which moves every threshold up by 1.7 mV. That centres them on the chain's own draw through STIM, which reads a 1 kOhm + 10 nF electrode high, so they are centred at the nominal load only. Two in parallel, since one at the shortest length is already 770 Ohm, mostly contact} 840 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 300 0 0 {name=RS[8:0] L=20.1 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 0 {name=l44 lab=N[9:1]}
+C {lab_pin.sym} 1200 330 0 0 {name=l45 lab=N[8:0]}
+C {lab_pin.sym} 1180 300 0 1 {name=l46 lab=VSS}
 T {TAP SELECT} 0 500 0 0 0.4 0.4 {}
 T {T1 takes the top tap (threshold -75 mV) because the subtractor inverts} 0 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS_N[7:1] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l20 lab=TAP}
 C {lab_pin.sym} -20 700 0 1 {name=l21 lab=T7,T6,T5,T4,T3,T2,T1}
-C {lab_pin.sym} 20 730 0 0 {name=l22 lab=N[6:8],MID,N[10:12]}
+C {lab_pin.sym} 20 730 0 0 {name=l22 lab=N[6:12]}
 C {lab_pin.sym} 20 700 0 0 {name=l23 lab=VSS}
 T {minimum size, carries the lower taps} 40 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MS_P[7:1] W=2 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 730 0 0 {name=l24 lab=TAP}
 C {lab_pin.sym} 780 700 0 1 {name=l25 lab=TB[7:1]}
-C {lab_pin.sym} 820 670 0 0 {name=l26 lab=N[6:8],MID,N[10:12]}
+C {lab_pin.sym} 820 670 0 0 {name=l26 lab=N[6:12]}
 C {lab_pin.sym} 820 700 0 0 {name=l27 lab=VDDM}
 T {twice the NMOS width, carries the upper taps} 840 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MI_P[7:1] W=1 L=0.15 nf=1 mult=1 sa=0 sb=0 sd=0 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" model=pfet_01v8 spiceprefix=X}
