@@ -135,6 +135,8 @@ crossings: netlist layout
 records: netlist layout
 	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp subtractor_settle; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
+	set -e; for corner in $(CORNERS); do \
+	  signoff sim signoff/bunstim_comparator.toml comparator_layout_windows --corner $$corner; done
 
 # LAYOUT
 # Every block with a Magic script is drawn, checked and extracted. Magic reads the script from
