@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import unittest
 
@@ -319,6 +320,32 @@ class Trains(unittest.TestCase):
         self.assertEqual(verdict, "sink out of compliance")
         settled, verdict, _ = model.convergence(model.train(channel, 0.085, 40))
         self.assertEqual(verdict, "converges")
+
+
+class ShortSwitchPattern(unittest.TestCase):
+    NETLIST = case("model_bridge_cells.spice")
+
+    def test_fingers_of_the_ret_short_in_the_bridge_only(self):
+        pattern = model_bench.shunt_switch_pattern(self.NETLIST, "bunstim_hbridge", "RET", "xbr")
+        self.assertEqual(pattern, r"xbr\.(?:x1|x12)\.")
+        names = ["m.xbr.x1.msky130_fd_pr__nfet_g5v0d10v5", "m.xbr.x12.msky130_fd_pr__nfet_g5v0d10v5",
+                 "m.xbr.x0.msky130_fd_pr__nfet_g5v0d10v5", "m.xbr.x2.msky130_fd_pr__nfet_g5v0d10v5",
+                 "m.xdac.x0.msky130_fd_pr__nfet_g5v0d10v5"]
+        self.assertEqual([name for name in names if re.search(pattern, name)], names[:2])
+
+    def test_stim_side_is_the_other_switch(self):
+        self.assertEqual(model_bench.shunt_switch_pattern(self.NETLIST, "bunstim_hbridge", "STIM", "xbr"),
+                         r"xbr\.(?:x0)\.")
+
+    def test_no_switch_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.shunt_switch_pattern(self.NETLIST, "bunstim_hbridge", "SNK", "xbr")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.shunt_switch_pattern(self.NETLIST, "bunstim_nocell", "RET", "xbr")
+
+    def test_missing_netlist_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.shunt_switch_pattern(case("no_such.spice"), "bunstim_hbridge", "RET", "xbr")
 
 
 if __name__ == "__main__":

@@ -298,7 +298,7 @@ def sink_parameters(folder, log):
     }
 
 
-def chain_parameters(folder, log, temperature, vdd, r_short):
+def chain_parameters(folder, log, temperature, vdd, r_short, netlist):
     figures = read_figures(log)
     table = read_table(os.path.join(folder, "chain_dc.txt"))
     residual, output, drain = (list(table.values())[index] for index in range(3))
@@ -330,7 +330,8 @@ def chain_parameters(folder, log, temperature, vdd, r_short):
     for label, (switch, string, ratio) in switches.items():
         string_terms = [value for name, value in terms.items() if re.search(string, name)]
         replacements[label] = (switch, series_switch_noise(string_terms, ratio))
-    replacements["ret_short"] = (r"xbr\.xms\[0\]\.", shunt_switch_noise(kt4, r_short, frequency, transimpedance))
+    replacements["ret_short"] = (shunt_switch_pattern(netlist, "bunstim_hbridge", "RET", "xbr"),
+                                 shunt_switch_noise(kt4, r_short, frequency, transimpedance))
     noise = noise_estimate(terms, replacements)
 
     # The preamplifier is read while it stores, with both inputs on MID, which holds the
@@ -342,6 +343,39 @@ def chain_parameters(folder, log, temperature, vdd, r_short):
                   "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid,
                   "preamp_gain": preamp_gain, "preamp_offset": preamp_offset})
     return noise
+
+
+def shunt_switch_pattern(netlist, cell, electrode, instance):
+    """Noise-term pattern of every 5 V NMOS from an electrode to VSS in a cell.
+
+    Found by its nets, since an extracted cell names its devices X0, X1, ... and the
+    schematic names them by vector (the RET short is XMS[0], or its fingers once drawn).
+    """
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error}")
+    names, inside = [], False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == cell
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and fields[0][0] in "xXmM" and len(fields) > 5 and FIVE_VOLT_NMOS.search(fields[5]):
+            if {fields[1], fields[3]} == {electrode, "VSS"}:
+                names.append(re.escape(fields[0].lower()))
+    if not names:
+        raise BenchError(f"{netlist}: no 5 V NMOS from {electrode} to VSS in {cell}")
+    return rf"{instance}\.(?:{'|'.join(names)})\."
+
+
+FIVE_VOLT_NMOS = re.compile(r"nfet_g5v0d10v5$")
 
 
 def series_switch_noise(string_terms, resistance_ratio):
@@ -477,7 +511,8 @@ def main():
         regulated = phase_parameters(simulate(folder, "model_regulation", regulation_deck(environment)),
                                      ("vc_before", "vc_after"))
         chain = chain_parameters(folder, simulate(folder, "model_chain", chain_deck(environment)),
-                                 environment["temp"], environment["vdd"], sink_figures["r_short_ohm"])
+                                 environment["temp"], environment["vdd"], sink_figures["r_short_ohm"],
+                                 environment["netlist"])
         parameters = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vhv": environment["vhv"], "vdd": environment["vdd"], "temp": environment["temp"],
