@@ -348,5 +348,20 @@ class ShortSwitchPattern(unittest.TestCase):
             model_bench.shunt_switch_pattern(case("no_such.spice"), "bunstim_hbridge", "RET", "xbr")
 
 
+class GateDevice(unittest.TestCase):
+    NETLIST = case("model_bridge_cells.spice")
+    LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+    def test_first_unit_of_each_side(self):
+        self.assertEqual(model_bench.gate_device(self.NETLIST, "bunstim_comparator", self.LVT, "XP", "PA"), "x22")
+        self.assertEqual(model_bench.gate_device(self.NETLIST, "bunstim_comparator", self.LVT, "XN", "PB"), "x21")
+
+    def test_wrong_drain_or_model_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.gate_device(self.NETLIST, "bunstim_comparator", self.LVT, "XP", "PB")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.gate_device(self.NETLIST, "bunstim_comparator", "sky130_fd_pr__nfet_01v8", "XP", "PA")
+
+
 if __name__ == "__main__":
     unittest.main()

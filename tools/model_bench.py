@@ -227,6 +227,8 @@ def regulation_deck(environment):
 def chain_deck(environment):
     netlist, vdd = environment["netlist"], environment["vdd"]
     taps = [f"T{number}" for number in range(1, 8)]
+    # One unit of a drawn pair has the pair's gm over id, which is all that the gain needs.
+    preamp = gate_device(netlist, "bunstim_comparator", PREAMP_DEVICE[1:], "XP", "PA")
     text = [output_stage(environment, {"range": 1, "ben": 1, "shr": 1}),
             f".include {ROOT}/spice/bunstim_subtractor.spice",
             "VCHEN chen 0 {vdd}", "VMEAS meas 0 {vdd}", "VCCLK cclk 0 0",
@@ -248,7 +250,8 @@ def chain_deck(environment):
                'echo "v_ret = $&v(ret)"', 'echo "v_er = $&v(xsub.xnet.er)"', 'echo "v_inp = $&v(xsub.inp)"',
                'echo "v_vcm = $&v(xsub.xnet.vcm)"', 'echo "v_mid = $&v(mid)"',
                'echo "v_pa = $&v(xcmp.pa)"', 'echo "v_pb = $&v(xcmp.pb)"',
-               f"let preamp_gm = @m.xcmp.xm1.{PREAMP_DEVICE}[gm]", f"let preamp_id = @m.xcmp.xm1.{PREAMP_DEVICE}[id]",
+               f"let preamp_gm = @m.xcmp.{preamp}.{PREAMP_DEVICE}[gm]",
+               f"let preamp_id = @m.xcmp.{preamp}.{PREAMP_DEVICE}[id]",
                'echo "preamp_gm = $&preamp_gm"', 'echo "preamp_id = $&preamp_id"']
 
     # taps with the comparator comparing, since its store switch ties TAP to MID
@@ -345,18 +348,18 @@ def chain_parameters(folder, log, temperature, vdd, r_short, netlist):
     return noise
 
 
-def shunt_switch_pattern(netlist, cell, electrode, instance):
-    """Noise-term pattern of every 5 V NMOS from an electrode to VSS in a cell.
+def cell_devices(netlist, cell):
+    """Devices of one subcircuit as (name, nets, model), nets in lower case.
 
-    Found by its nets, since an extracted cell names its devices X0, X1, ... and the
-    schematic names them by vector (the RET short is XMS[0], or its fingers once drawn).
+    Drawn cells come extracted, with devices named X0, X1, ... and fingers or units as
+    devices of their own, so a device is found by its nets and model, never by its name.
     """
     try:
         with open(netlist) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise BenchError(f"{netlist}: {error}")
-    names, inside = [], False
+    devices, inside = [], False
     for line in lines:
         fields = line.split()
         if not fields:
@@ -367,12 +370,28 @@ def shunt_switch_pattern(netlist, cell, electrode, instance):
         if fields[0].lower() == ".ends":
             inside = False
             continue
-        if inside and fields[0][0] in "xXmM" and len(fields) > 5 and FIVE_VOLT_NMOS.search(fields[5]):
-            if {fields[1], fields[3]} == {electrode, "VSS"}:
-                names.append(re.escape(fields[0].lower()))
+        if inside and fields[0][0] in "xXmM" and len(fields) > 5:
+            devices.append((fields[0].lower(), [net.lower() for net in fields[1:5]], fields[5]))
+    if not devices:
+        raise BenchError(f"{netlist}: no devices of {cell}")
+    return devices
+
+
+def shunt_switch_pattern(netlist, cell, electrode, instance):
+    """Noise-term pattern of every 5 V NMOS from an electrode to VSS in a cell (the RET short's fingers)."""
+    names = [re.escape(name) for name, nets, model in cell_devices(netlist, cell)
+             if FIVE_VOLT_NMOS.search(model) and {nets[0], nets[2]} == {electrode.lower(), "vss"}]
     if not names:
         raise BenchError(f"{netlist}: no 5 V NMOS from {electrode} to VSS in {cell}")
     return rf"{instance}\.(?:{'|'.join(names)})\."
+
+
+def gate_device(netlist, cell, model, gate, drain):
+    """The first device of a model with this gate and this drain or source (one unit of a pair)."""
+    for name, nets, device_model in cell_devices(netlist, cell):
+        if device_model == model and nets[1] == gate.lower() and drain.lower() in (nets[0], nets[2]):
+            return name
+    raise BenchError(f"{netlist}: no {model} with gate {gate} on {drain} in {cell}")
 
 
 FIVE_VOLT_NMOS = re.compile(r"nfet_g5v0d10v5$")
