@@ -47,16 +47,16 @@ C {lab_pin.sym} 0 270 0 0 {name=l17 lab=N[18:11]}
 C {lab_pin.sym} 0 330 0 0 {name=l18 lab=N[17:10]}
 C {lab_pin.sym} -20 300 0 1 {name=l19 lab=VSS}
 T {10 kOhm units, 180 kOhm in all for 10 uA} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 300 0 0 {name=RCENTRE L=18.705 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 300 0 0 {name=RCENTRE L=19.16 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l38 lab=N[10]}
 C {lab_pin.sym} 400 330 0 0 {name=l39 lab=MID}
 C {lab_pin.sym} 380 300 0 1 {name=l40 lab=VSS}
 T {shortened by the resistance of RSHIFT, so the string total and the tap spacing stay as before} 440 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=RSHIFT[1:0] L=1.92 mult=1 model=res_high_po_0p69 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=RSHIFT[1:0] L=0.935 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l41 lab=MID}
 C {lab_pin.sym} 800 330 0 0 {name=l42 lab=N[9]}
 C {lab_pin.sym} 780 300 0 1 {name=l43 lab=VSS}
-T {MID sits about 680 Ohm (6.7 mV) above the T4 tap, which moves every threshold up by 1.7 mV. That centres them on the chain's own draw through STIM, which reads a 1 kOhm + 10 nF electrode high, so they are centred at the nominal load only. Two in parallel, since one at the shortest length is already 770 Ohm, mostly contact} 840 340 0 0 0.2 0.2 {}
+T {MID sits about 460 Ohm (4.5 mV) above the T4 tap, which moves every threshold up by 1.2 mV, close to what the chain's draw through STIM adds to a 1 kOhm + 10 nF electrode's reading. It centres the thresholds at the nominal load only. Two in parallel, since one at the shortest length is already 770 Ohm, mostly contact} 840 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1200 300 0 0 {name=RS[8:0] L=20.1 mult=1 model=res_high_po_0p69 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l44 lab=N[9:1]}
 C {lab_pin.sym} 1200 330 0 0 {name=l45 lab=N[8:0]}

@@ -20,13 +20,15 @@ The rest changes with the corner and even its sign. At tt and ff_hot it matches 
 
 ## Fix
 
-The drop and the drift are fixed errors of the design at the nominal load, where every threshold row is read, so the string is centred on them. RSHIFT (two res_high_po units of 0.69 by 1.92 um in parallel, about 680 Ohm) places MID 6.7 mV above the T4 tap, and the unit above MID is shortened by the same resistance (RCENTRE, 18.705 um), so the tap spacing and the string's total are unchanged. The comparator weighs each tap against MID and the subtractor inverts, so every threshold moves up by 6.7 mV over the chain's gain of 3.98, which is 1.7 mV. That is a little more than the load part alone. It sits between the common offsets at tt and ff_hot and gives the -75 mV threshold about equal margin at ss_cold and ff_hot.
+The drop and the drift are fixed errors of the design at the nominal load, where every threshold row is read, so the string is centred on them. RSHIFT (two res_high_po units of 0.69 by 0.935 um in parallel, about 460 Ohm) places MID 4.5 mV above the T4 tap, and the unit above MID is shortened by the same resistance (RCENTRE, 19.16 um), so the tap spacing and the string's total are unchanged. The comparator weighs each tap against MID and the subtractor inverts, so every threshold moves up by 4.5 mV over the chain's gain of 3.98, which is about 1.2 mV (1.18 mV at tt in the bench).
 
-A single unit at the kit's shortest length was tried first. At 0.54 um it is about 780 Ohm, mostly contact, because the kit's end resistance carries a voltage term that grows as 1/L, and it moved the thresholds by 1.83 mV at tt. Two longer units in parallel reach the aim within the bench's step (1.78 mV at tt) and average the mismatch of their contacts.
+We first centred on the whole common offset at tt and ff_hot, with RSHIFT at 1.92 um (1.78 mV at tt). With the drawn comparator extracted, that left the +75 mV threshold at ff_hot at +7.47 mV against 8 mV (three sigma of 30) and the -75 mV one at -6.09 mV, because the drawn comparator puts the +75 mV threshold there 1.4 mV higher than its schematic does (mean of 30 samples). The shift of 1.2 mV lies between the load parts at ss_cold and tt (1.10 and 1.29 mV) and splits that pair about evenly.
+
+A single unit at the kit's shortest length does not fit. At 0.54 um it is about 780 Ohm, mostly contact, because the kit's end resistance carries a voltage term that grows as 1/L, and it moved the thresholds by 1.83 mV at tt. Two units in parallel also average the mismatch of their contacts.
 
 ## Other loads
 
-The centring is exact only at 1 kOhm + 10 nF. The drop scales with the electrode's resistance (0.94 mV per kOhm at tt) and the drift with the inverse of its capacitance (0.35 mV at 10 nF). For an electrode scaled by k (R times k, C divided by k) the chain reads about 1.3 k mV high at tt, so after the centring the common error of the thresholds is about 1.7 - 1.3 k mV plus the comparator's part. That is +1.4 mV at k = 0.2 and -1.7 mV at k = 2.6, where it was -0.3 and -3.4 mV before.
+The centring is exact only at 1 kOhm + 10 nF. The drop scales with the electrode's resistance (0.94 mV per kOhm at tt) and the drift with the inverse of its capacitance (0.35 mV at 10 nF). For an electrode scaled by k (R times k, C divided by k) the chain reads about 1.3 k mV high at tt, so after the centring the common error of the thresholds is about 1.2 - 1.3 k mV plus the comparator's part. That is +0.9 mV at k = 0.2 and -2.2 mV at k = 2.6, where it was -0.3 and -3.4 mV before.
 
 ## Runs
 
@@ -40,7 +42,8 @@ The centring is exact only at 1 kOhm + 10 nF. The drop scales with the electrode
 | 1 Ohm and 10 uF, before | ff_hot | -3.67 | -2.58 | -2.42 | -0.08 | +1.48 | +1.64 | +2.73 |
 | thresholds, one 0.54 um unit | tt | -0.23 | +0.08 | -0.23 | +0.86 | +0.86 | +0.55 | +0.70 |
 | thresholds, one 0.54 um unit | ff_hot | -4.14 | -2.58 | -2.42 | -0.08 | +2.27 | +2.73 | +3.83 |
-| thresholds, centred | tt | -0.08 | +0.08 | -0.23 | +0.70 | +0.70 | +0.55 | +0.55 |
-| thresholds, centred | ss_cold | +4.77 | +3.52 | +2.27 | +1.64 | +0.23 | -1.17 | -2.27 |
+| thresholds, two 1.92 um units | tt | -0.08 | +0.08 | -0.23 | +0.70 | +0.70 | +0.55 | +0.55 |
+| thresholds, two 1.92 um units | ss_cold | +4.77 | +3.52 | +2.27 | +1.64 | +0.23 | -1.17 | -2.27 |
+| thresholds, two 0.935 um units | tt | -0.70 | -0.55 | -0.70 | +0.08 | +0.08 | -0.08 | -0.08 |
 
 Errors are in mV, from `signoff sim CONFIG thresholds --corner C --samples 0` on the schematic, where CONFIG is a copy of signoff/bunstim.toml with the bench copies added.

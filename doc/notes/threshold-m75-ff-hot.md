@@ -26,9 +26,9 @@ A 20 ns largest time step gave the same figures as 2 ns to within one bisection 
 
 ## Attempt 3, string centred on the chain's draw
 
-About 1.3 mV of the common offset of the seven thresholds is the drop of the chain's own draw through STIM across the electrode's 1 kOhm and the drift of the 10 nF under it (`threshold-centring.md`). That is fixed at the nominal load, so the string is centred on it. MID now sits 6.7 mV above the T4 tap (RSHIFT), and the unit above MID is shortened by the same resistance, which moves every threshold up by 1.7 mV and leaves the tap spacing as it was. The ratiometric part and the comparator's own offset are unchanged.
+About 1.3 mV of the common offset of the seven thresholds is the drop of the chain's own draw through STIM across the electrode's 1 kOhm and the drift of the 10 nF under it (`threshold-centring.md`). That is fixed at the nominal load, so the string is centred on it. MID now sits 4.5 mV above the T4 tap (RSHIFT), and the unit above MID is shortened by the same resistance, which moves every threshold up by 1.2 mV and leaves the tap spacing as it was. The ratiometric part and the comparator's own offset are unchanged.
 
-Without mismatch, on the schematic, every threshold at tt reads within 0.23 mV of zero except the 0, +25, +50 and +75 mV ones (+0.70, +0.70, +0.55 and +0.55 mV, where they read -1.17, -1.17, -1.33 and -1.17 mV before). At ss_cold the -75 mV threshold moves from +3.05 to +4.77 mV and the +75 mV one from -3.98 to -2.27 mV. The codes, the channel and both convergence rows hold at tt:
+Without mismatch, on the schematic, the thresholds at tt read -0.70, -0.55, -0.70, +0.08, +0.08, -0.08 and -0.08 mV from -75 to +75 mV, where they read -1.80, -1.64, -1.95, -1.17, -1.17, -1.33 and -1.17 mV before. Their common part is now within 0.4 mV of zero, and the rest is the 0.31 mV by which the outer thresholds sit outside the nominal at tt. The codes, the channel and both convergence rows hold at tt:
 
 | Bench at tt, no mismatch, schematic | Attempt 3 | Row |
 |---|---|---|
@@ -39,7 +39,20 @@ Without mismatch, on the schematic, every threshold at tt reads within 0.23 mV o
 
 Each is one `signoff sim` run at tt with the array and the output stage extracted.
 
+Under mismatch the figures below are three sigma of 30 samples about the mean (mean in parentheses), with the drawn comparator extracted in a copy of signoff/bunstim.toml that has its layout key, or with the schematic comparator.
+
+| Comparator | Shift | Corner | -75 mV | +75 mV | Worst other |
+|---|---|---|---|---|---|
+| drawn | 1.78 mV | ff_hot | -6.09 (-4.17) | +7.47 (+5.32) | +6.15 at +50 mV |
+| drawn | 1.78 mV | ss_cold | +6.23 (+4.86) | -3.09 (-1.52) | +5.32 at -50 mV |
+| schematic | 1.78 mV | ff_hot | -5.46 (-4.09) | +5.38 (+3.96) | +4.14 at +50 mV |
+| drawn | 1.2 mV | ff_hot | -6.67 (-4.76) | +6.83 (+4.72) | +5.51 at +50 mV |
+
+The shift of 1.78 mV came from a first sizing of RSHIFT (two 1.92 um units). It left the drawn comparator's +75 mV threshold at ff_hot with only 0.53 mV of margin, so RSHIFT was shortened to 0.935 um, which balances the two outer thresholds there.
+
 ## What is left
+
+Attempt 3 is the design. Its mismatch runs at the other corners are listed in the table above as they are made.
 
 Until attempt 3, attempt 1 was the design. It meets the 8 mV limit at every corner, and the 5 mV stretch at tt, but misses our 7 mV aim at ff_hot by 0.4 mV.
 
