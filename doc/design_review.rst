@@ -316,11 +316,13 @@ get their rows then.
        in that state and must settle to the value that it stores.
      - moderate
      - ``opamp_ac`` runs both states and prints the worse as ``pm_deg``. MID and the tap come
-       from the string itself, not from an ideal source. The store state reads 66.4, 72.5 and
-       60.1 degrees at tt, ss_cold and ff_hot, 4.7 to 5.3 degrees below the measure state.
+       from the string itself, not from an ideal source. The store state read 66.4, 72.5 and
+       60.1 degrees at tt, ss_cold and ff_hot, so the zero-nulling resistor was lengthened
+       from 80 to 120 um. The store state then reads 73.3, 80.8 and 65.6 degrees, and the
+       subtractor's step still settles to 0.1% within 2 us at every corner.
      - ``opamp_ac`` at every corner (``pm_measure_deg``, ``pm_store_deg``), row ``opamp_pm``;
-       the note on the op-amp's store state
-     - fixed, with 0.09 degree of margin at ff_hot
+       the note on the op-amp's store state; the record ``subtractor_settle``
+     - fixed
    * - SD-4
      - The code rows are read after a pulse at code 000, so no 1.4 mA steer-off, bridge opening
        or electrode swing comes before the store as it does in use.
@@ -363,4 +365,53 @@ get their rows then.
      - The note now says that ``dac_high`` reads the settled gate, and that ``balance`` and
        ``channel`` see its wake-up. No row moves.
      - The note on the cascode-gate bias enable
+     - fixed
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The new sections of the plan (the drawn output stage and comparator, the run time, and the
+impedance-measurement mode) were read by one reader who had no part in them. The findings on
+the mode (BP-1 to BP-3) belong to the work that builds it and get their rows then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - BP-4
+     - ngspice draws mismatch from W and L, so placement moves no sample, and a row of 8 mV
+       or 1% on a drawn block alone can't see its layout. 0.6 pF more on STIM is 0.6% of a
+       low-range pulse at code 001, and 10 fF more on XN than on XP moves the -75 mV threshold
+       by 0.6 mV, its margin at ff_hot.
+     - moderate
+     - The bridge's own row is read at low range and code 001. Each drawn block runs beside a
+       renamed copy of its schematic in one deck, with project rows on the difference: the
+       bridge's net charge within 1 pC (C(STIM) - C(RET) printed), the comparator's outer
+       thresholds within 0.3 mV at ss_cold and ff_hot. The bridge is an exact mirror (51.2 fF
+       of wiring on each electrode), and XP and XN are drawn alike (121.35 and 121.42 fF).
+       In the channel's windows the drawn comparator still moves the +75 mV threshold by up
+       to 1.02 mV against its schematic, mostly because the schematic's latch carries a
+       strobe-history error that the drawn wiring dilutes. The threshold string is centred
+       on the chain's draw through STIM, so the channel's thresholds hold with the drawn
+       comparator.
+     - ``hbridge_balance`` (rows ``hbridge_charge_mismatch``, ``hbridge_layout_charge``),
+       ``comparator_layout`` (rows ``comparator_layout_m75``, ``comparator_layout_p75``), the
+       record ``comparator_layout_windows``, and the threshold rows of the channel on the
+       extracted comparator; the notes on the comparator in the channel and on the centring
+     - fixed; the windowed shift is a listed miss
+   * - BP-5
+     - Faults aimed at short rows alone do not bring CI to 30 minutes: the channel's rows took
+       1,777 s with no fault time, and the plan adds two extracted blocks to every channel run
+       and 90 comparator samples.
+     - moderate
+     - The full-scale and balance benches cap their step at 50 ns in place of 2 ns, the
+       top-switch fault reruns one balance run a corner, and no run simulates more than three
+       cycles of pulses. The per-run CPU times and the whole CI's time are in the README.
+     - The whole CI run and its run-time table in the README
      - fixed
