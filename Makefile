@@ -171,11 +171,18 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # Every configuration is run whole; only PASS or OPEN (all failures pending) lets the test pass.
+# The drawn blocks' own configurations are short, so they run beside the channel's on two
+# cores each and fill the cores that its last runs and faults leave idle.
 check: netlist layout
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+	  signoff run $$config -j 2 >build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; \
+	signoff run $(CONFIG) 2>&1 | tee build/$$(basename $(CONFIG) .toml).signoff.log; \
+	wait; \
+	status=0; for config in $(CONFIGS); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \
-	  signoff run $$config 2>&1 | tee $$log; \
+	  test "$$config" = "$(CONFIG)" || cat $$log; \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN "*) echo "$$config: $$verdict";; \
 	    *) echo "$$config: not signed off or open: $$verdict"; status=1;; esac; \

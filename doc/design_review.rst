@@ -347,7 +347,8 @@ get their rows then.
        margin at ff_hot.
      - Fault check of ``charge_mismatch_nominal``; one run of each balance bench before and
        after at every corner
-     - fixed for the fault and the balance benches; the whole CI time is not measured yet
+     - fixed for the fault and the balance benches; the whole CI took 2,393 s on 23626ce, with
+       three blocks extracted and four configurations
    * - SD-6
      - On a fresh clone ``make typ``, ``make model RES=85m`` and ``make mc`` stopped with no
        ``build/layout/bunstim_array.gds``, because they did not depend on the layouts.

@@ -3,7 +3,7 @@
 
 bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, on SKY130. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a 3-bit current DAC of 200 uA or 50 uA a step. After every pulse the channel measures the voltage left on the electrode, classifies it against seven thresholds from -75 to +75 mV, and removes it by electrode shorting, offset regulation (75 uA for 5 us against the residual's sign) or pulse modulation (80 uA added to one phase of the next pulse). The adjustment currents are quartered in the low range.
 
-Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 07:06 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (report of 2026-12-23 07:07 UTC, verdict PASS), on commit e4d88fa. The DAC and sink unit array is extracted (capacitance only) for the full-scale rows, and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
+Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 15:55 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (verdict PASS), `signoff run signoff/bunstim_hbridge.toml` (verdict PASS), `signoff run signoff/bunstim_comparator.toml` (verdict PASS), on commit 23626ce. In the channel's runs bunstim_array, bunstim_comparator, bunstim_hbridge run extracted (capacitance only), and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
 
 ## Pins
 
@@ -51,26 +51,26 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 
 | Parameter | Value | Run |
 |---|---|---|
-| High-range full scale, code 111, VHV 4.5 V, worst corner | 1.3922 mA | dac_high, array extracted |
-| Low-range full scale, code 111, worst corner | 363.1 uA | dac_low |
-| Charge mismatch, high range, 20 mismatch samples a corner, worst | 0.22 % | balance |
-| Largest charge left after a cycle, three pulses from 0 mV | 13.8 pC | channel |
-| Measurement-chain power while active, tt | 65.5 uW | chain_power |
+| High-range full scale, code 111, VHV 4.5 V, worst corner | 1.3924 mA | dac_high, array extracted |
+| Low-range full scale, code 111, worst corner | 363.0 uA | dac_low |
+| Charge mismatch, high range, 20 mismatch samples a corner, worst | 0.20 % | balance |
+| Largest charge left after a cycle, three pulses from 0 mV | 12.5 pC | channel |
+| Measurement-chain power while active, tt | 65.7 uW | chain_power |
 | Current between pulses (EN low), worst corner | 0.70 uA | idle |
-| Op-amp phase margin with its load, worst corner | 64.8 degrees | opamp_ac |
-| Model against transistors, residual after one pulse, worst corner | 0.015 mV | model |
+| Op-amp phase margin with its load, worst corner | 65.1 degrees | opamp_ac |
+| Model against transistors, residual after one pulse, worst corner | 0.033 mV | model |
 
 Phase current against code, from the model bench's DC runs of the DAC, bridge and array (uA):
 
 | Code | high, tt | high, ss_cold | high, ff_hot | low, tt | low, ss_cold | low, ff_hot |
 |---|---|---|---|---|---|---|
-| 001 | 202.0 | 202.0 | 203.7 | 51.24 | 51.11 | 52.18 |
-| 010 | 402.7 | 402.7 | 406.2 | 102.14 | 101.87 | 104.02 |
-| 011 | 602.7 | 602.5 | 608.1 | 152.90 | 152.47 | 155.72 |
-| 100 | 802.1 | 801.6 | 809.5 | 203.54 | 202.97 | 207.32 |
-| 101 | 1001.0 | 1000.0 | 1010.3 | 254.10 | 253.37 | 258.82 |
-| 110 | 1199.3 | 1197.7 | 1210.8 | 304.58 | 303.68 | 310.26 |
-| 111 | 1397.0 | 1394.6 | 1410.7 | 354.99 | 353.93 | 361.62 |
+| 001 | 202.0 | 202.0 | 203.7 | 51.24 | 51.10 | 52.17 |
+| 010 | 402.7 | 402.7 | 406.2 | 102.13 | 101.85 | 104.01 |
+| 011 | 602.7 | 602.5 | 608.1 | 152.88 | 152.45 | 155.71 |
+| 100 | 802.1 | 801.6 | 809.4 | 203.53 | 202.94 | 207.30 |
+| 101 | 1001.0 | 999.9 | 1010.3 | 254.08 | 253.33 | 258.80 |
+| 110 | 1199.3 | 1197.6 | 1210.7 | 304.56 | 303.65 | 310.23 |
+| 111 | 1397.0 | 1394.5 | 1410.7 | 354.96 | 353.88 | 361.59 |
 
 ![Phase current against code](datasheet_fullscale.png)
 
@@ -78,13 +78,13 @@ Threshold error, mean and three sigma of 30 mismatch samples at each corner, inp
 
 | Threshold (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -75 | -1.90 +- 1.54 | +2.75 +- 1.49 | -5.69 +- 1.72 |
-| -50 | -1.72 +- 1.44 | +1.61 +- 1.34 | -4.21 +- 1.60 |
-| -25 | -1.94 +- 1.44 | +0.32 +- 1.24 | -3.67 +- 1.61 |
-| +0 | -1.14 +- 1.27 | -0.47 +- 1.11 | -0.94 +- 1.48 |
-| +25 | -1.14 +- 1.27 | -1.70 +- 1.32 | +0.33 +- 1.53 |
-| +50 | -1.16 +- 1.41 | -2.91 +- 1.25 | +1.11 +- 1.60 |
-| +75 | -1.13 +- 1.32 | -4.11 +- 1.23 | +2.34 +- 1.49 |
+| -75 | -0.60 +- 1.63 | +4.34 +- 1.38 | -4.76 +- 1.91 |
+| -50 | -0.41 +- 1.56 | +3.44 +- 1.36 | -3.28 +- 1.87 |
+| -25 | +0.07 +- 1.59 | +2.07 +- 1.35 | -1.40 +- 1.92 |
+| +0 | +0.12 +- 1.43 | +1.32 +- 1.17 | -0.07 +- 1.75 |
+| +25 | +0.29 +- 1.41 | +0.06 +- 1.22 | +1.39 +- 1.80 |
+| +50 | +1.01 +- 1.64 | -0.76 +- 1.46 | +3.53 +- 1.97 |
+| +75 | +0.94 +- 1.74 | -2.06 +- 1.50 | +4.72 +- 2.11 |
 
 ![Threshold errors](datasheet_thresholds.png)
 
@@ -111,11 +111,11 @@ The model, with the parameters of its block runs at tt, runs 400 cycles from +85
 | 1.0 | 1000 | 10.00 | converges | 2 | 0.999 |
 | 1.2 | 1200 | 8.33 | converges | 2 | 0.998 |
 | 1.4 | 1400 | 7.14 | converges | 2 | 0.995 |
-| 1.6 | 1600 | 6.25 | converges | 2 | 0.969 |
-| 1.8 | 1800 | 5.56 | sink out of compliance | - | 0.839 |
-| 2.0 | 2000 | 5.00 | sink out of compliance | - | 0.751 |
-| 2.2 | 2200 | 4.55 | sink out of compliance | - | 0.681 |
-| 2.4 | 2400 | 4.17 | sink out of compliance | - | 0.604 |
+| 1.6 | 1600 | 6.25 | converges | 2 | 0.970 |
+| 1.8 | 1800 | 5.56 | sink out of compliance | - | 0.842 |
+| 2.0 | 2000 | 5.00 | sink out of compliance | - | 0.752 |
+| 2.2 | 2200 | 4.55 | sink out of compliance | - | 0.682 |
+| 2.4 | 2400 | 4.17 | sink out of compliance | - | 0.605 |
 | 2.6 | 2600 | 3.85 | sink out of compliance | - | 0.545 |
 
 ![Convergence over load](datasheet_convergence.png)
@@ -124,53 +124,86 @@ The model, with the parameters of its block runs at tt, runs 400 cycles from +85
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| High-range full scale at code 111, at 4.5 V, on the extracted array | at least 1.33, at most 1.47 | 1.3922 | mA | tt vhv=4.5 | met on the schematic |
-| High-range droop across the 10 us phase, at 4.5 V, on the extracted array | at most 2 | 0.29654 | % | ff_hot vhv=4.5 | met on the schematic |
-| Low-range full scale at code 111 | at least 332.5, at most 367.5 | 363.06 | uA | ff_hot | met on the schematic |
-| Net charge of one pulse as a share of the phase charge, high range, code 111, under mismatch | at least -1, at most 1 | 0.21659 | % | ss_cold sample 20 | met on the schematic |
-| Threshold error at -75 mV, input-referred, three sigma | at least -8, at most 8 | -3.4406 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at -50 mV, input-referred, three sigma | at least -8, at most 8 | -3.1686 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at -25 mV, input-referred, three sigma | at least -8, at most 8 | -3.3832 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at 0 mV, input-referred, three sigma | at least -8, at most 8 | -2.4104 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +25 mV, input-referred, three sigma | at least -8, at most 8 | -2.4009 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +50 mV, input-referred, three sigma | at least -8, at most 8 | -2.5671 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +75 mV, input-referred, three sigma | at least -8, at most 8 | -2.45 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| High-range full scale at code 111, at 4.5 V, on the extracted array | at least 1.33, at most 1.47 | 1.3924 | mA | tt vhv=4.5 | met on the schematic |
+| High-range droop across the 10 us phase, at 4.5 V, on the extracted array | at most 2 | 0.29476 | % | ff_hot vhv=4.5 | met on the schematic |
+| Low-range full scale at code 111 | at least 332.5, at most 367.5 | 363.05 | uA | ff_hot | met on the schematic |
+| Net charge of one pulse as a share of the phase charge, high range, code 111, under mismatch | at least -1, at most 1 | 0.19992 | % | ss_cold sample 6 | met on the schematic |
+| Threshold error at -75 mV, input-referred, three sigma | at least -8, at most 8 | -2.2348 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -50 mV, input-referred, three sigma | at least -8, at most 8 | -1.9721 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -25 mV, input-referred, three sigma | at least -8, at most 8 | 1.6582 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at 0 mV, input-referred, three sigma | at least -8, at most 8 | 1.5497 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +25 mV, input-referred, three sigma | at least -8, at most 8 | 1.6978 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +50 mV, input-referred, three sigma | at least -8, at most 8 | 2.655 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +75 mV, input-referred, three sigma | at least -8, at most 8 | 2.6773 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Code latched for a -65 mV residual (001) | at least 1, at most 1 | 1 |  | tt | met on the schematic |
 | Code latched for a -10 mV residual (011) | at least 3, at most 3 | 3 |  | tt | met on the schematic |
 | Code latched for a +35 mV residual (101) | at least 5, at most 5 | 5 |  | tt | met on the schematic |
 | Code latched for a +85 mV residual (111) | at least 7, at most 7 | 7 |  | tt | met on the schematic |
-| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle, at typical | at most 100 | 12.457 | pC | tt | met on the schematic |
-| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle | at most 100 | 13.823 | pC | ss_cold | met on the schematic |
-| Residual after three cycles from +85 mV, high range, code 111, nominal load | at least -25, at most 25 | 2.0847 | mV | ss_cold | met on the schematic |
-| Residual after three cycles from -65 mV, high range, code 111, nominal load | at least -25, at most 25 | -0.82022 | mV | tt | met on the schematic |
-| Measurement-chain power while active | at most 80 | 65.47 | uW | tt | met on the schematic |
-| Subtractor op-amp phase margin with its load | at least 60 | 64.835 | deg | ff_hot | met on the schematic |
-| Model against transistors: residual after one pulse, after the anodic phase and before any balancing action | at most 3 | 0.015379 | mV | tt | met on the schematic |
+| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle, at typical | at most 100 | 11.164 | pC | tt | met on the schematic |
+| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle | at most 100 | 12.54 | pC | ss_cold | met on the schematic |
+| Residual after three cycles from +85 mV, high range, code 111, nominal load | at least -25, at most 25 | 1.9371 | mV | ss_cold | met on the schematic |
+| Residual after three cycles from -65 mV, high range, code 111, nominal load | at least -25, at most 25 | -0.94948 | mV | tt | met on the schematic |
+| Measurement-chain power while active | at most 80 | 65.74 | uW | tt | met on the schematic |
+| Subtractor op-amp phase margin with its load | at least 60 | 65.143 | deg | ff_hot | met on the schematic |
+| Model against transistors: residual after one pulse, after the anodic phase and before any balancing action | at most 3 | 0.032928 | mV | ff_hot | met on the schematic |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | met |
 | Routed sequencer: worst setup slack at the slow corner with a 5% derate | at least 0 | 147.86 | ns | tt | met |
 | Routed sequencer: worst hold slack at the fast corner with a 5% derate | at least 0 | 0.2093 | ns | tt | met |
 | Routed sequencer: violations left after detailed routing | at most 0 | 0 |  | tt | met |
-| Threshold error at -75 mV, three sigma, stretch | at least -5, at most 5 | -3.4406 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at -50 mV, three sigma, stretch | at least -5, at most 5 | -3.1686 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at -25 mV, three sigma, stretch | at least -5, at most 5 | -3.3832 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at 0 mV, three sigma, stretch | at least -5, at most 5 | -2.4104 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at +25 mV, three sigma, stretch | at least -5, at most 5 | -2.4009 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at +50 mV, three sigma, stretch | at least -5, at most 5 | -2.5671 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at +75 mV, three sigma, stretch | at least -5, at most 5 | -2.45 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Current drawn from the 1.8 V and 5 V supplies together between pulses | at most 5 | 0.69829 | uA | ff_hot | met on the schematic (stretch) |
-| Net charge of one pulse as a share of the phase charge, low range, code 001, under mismatch | at least -1, at most 1 | -0.42939 | % | ff_hot sample 10 | met on the schematic |
-| High-range full scale at code 111 and 4.5 V under mismatch | at least 1.33, at most 1.47 | 1.3742 | mA | tt vhv=4.5 sample 10 | met on the schematic |
-| Threshold error at -75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -7.4028 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at -50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.8115 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at -25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.2786 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at 0 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -2.4186 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -3.021 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -4.1577 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.3461 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -75 mV, three sigma, stretch | at least -5, at most 5 | -2.2348 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at -50 mV, three sigma, stretch | at least -5, at most 5 | -1.9721 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at -25 mV, three sigma, stretch | at least -5, at most 5 | 1.6582 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at 0 mV, three sigma, stretch | at least -5, at most 5 | 1.5497 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at +25 mV, three sigma, stretch | at least -5, at most 5 | 1.6978 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at +50 mV, three sigma, stretch | at least -5, at most 5 | 2.655 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at +75 mV, three sigma, stretch | at least -5, at most 5 | 2.6773 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Current drawn from the 1.8 V and 5 V supplies together between pulses | at most 5 | 0.70047 | uA | ff_hot | met on the schematic (stretch) |
+| Net charge of one pulse as a share of the phase charge, low range, code 001, under mismatch | at least -1, at most 1 | -0.21872 | % | ff_hot sample 10 | met on the schematic |
+| Net charge of one pulse as a share of the phase charge, high range, code 111, without mismatch | at least -1, at most 1 | 0.1858 | % | ss_cold | met on the schematic |
+| High-range full scale at code 111 and 4.5 V under mismatch | at least 1.33, at most 1.47 | 1.3836 | mA | tt vhv=4.5 sample 5 | met on the schematic |
+| Threshold error at -75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -6.6728 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.1496 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 3.4253 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
+| Threshold error at 0 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 2.4851 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 3.184 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 5.5059 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 6.8307 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
 
 ## Layout
 
+Every drawn block is judged alone in its own configuration (DRC, LVS, extraction and its rows), and the channel's rows run on its extraction, capacitance only.
+
+### bunstim_array
+
 ![bunstim_array](bunstim_array.png)
 
-The DAC and sink unit array is drawn by layout/bunstim_array.tcl in Magic as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run above.
+The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run of 2026-12-23 15:56 UTC.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Extracted array alone: the three bit groups together at high range, code 111, with 50 uA into the reference cells and the drains at the cascode's source voltage | at least 1.33, at most 1.47 | 1.3608 | mA | ss_cold | met |
+
+### bunstim_hbridge
+
+![bunstim_hbridge](bunstim_hbridge.png)
+
+The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET halves mirrored about one axis and the shared cascode on the axis. Its configuration ends in PASS in the run of 2026-12-23 15:58 UTC.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Extracted output stage alone: net charge of one low-range pulse at code 001 into 1 kOhm + 10 nF as a share of the phase charge, driven by a bench sink with a real source impedance that steers at the channel's edges, and by bench controls through kit buffers | at least -1, at most 1 | -0.13655 | % | ff_hot | met |
+| Net charge of one low-range pulse at code 001 into 1 kOhm + 10 nF, extracted output stage minus its schematic, in the same bench with identical sinks, electrodes and controls | at least -1, at most 1 | 0.085621 | pC | ss_cold | met |
+
+### bunstim_comparator
+
+![bunstim_comparator](bunstim_comparator.png)
+
+The comparator is drawn by layout/bunstim_comparator.tcl with its input pair and loads common-centroid and its two store nodes drawn alike. Its configuration ends in PASS in the run of 2026-12-23 15:58 UTC.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Extracted comparator alone with its offset store: decision threshold between SUB and TAP after a store, driven from bench sources with the chain's source impedances, referred to the electrode through the subtractor's gain of 4, three sigma | at least -8, at most 8 | -1.2558 | mV | tt, 3sigma of 30 samples | met |
+| Extracted comparator alone with its offset store, decision threshold referred to the electrode, three sigma, at the extreme corners | at least -8, at most 8 | -1.4835 | mV | ff_hot, 3sigma of 30 samples | met |
+| Drawn comparator minus its schematic, -75 mV threshold referred to the electrode, no mismatch | at least -0.3, at most 0.3 | -0.068359 | mV | ff_hot | met |
+| Drawn comparator minus its schematic, +75 mV threshold referred to the electrode, no mismatch | at least -0.3, at most 0.3 | 0.0097656 | mV | ff_hot | met |
