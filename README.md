@@ -173,7 +173,7 @@ The records below have no row. `make records` makes them at every corner. The fi
 
 ### Run times
 
-The whole CI run on 23626ce (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 2393 s (39.9 minutes) on 8 cores, on a clean clone in a folder whose path has capitals, against the 30 minutes that we aim at and the 40 that we allow. The channel's rows took 1670 s and its three faults 522 s. The drawn blocks' configurations ran after it, one at a time, in about 3 minutes together, so `make check` now starts them beside the channel's on two cores each; that change has not yet been through a whole CI run as this table is written.
+The whole CI run on 23626ce (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 2393 s (39.9 minutes) on 8 cores, on a clean clone in a folder whose path has capitals, against the 30 minutes that we aim at and the 40 that we allow. The channel's rows took 1670 s and its three faults 522 s. The drawn blocks' configurations ran after it, one at a time, in about 3 minutes together, so `make check` now starts them beside the channel's on two cores each. A second whole CI run on a924bff, which has that change and this README's first version, took 2152 s (35.9 minutes): the channel's rows 1698 s and its faults 409 s, with the three drawn blocks' configurations done while the channel's rows ran. Its four configurations ended in SIGNOFF PASS, and the datasheet that it wrote differs from the committed one only in the times of the runs.
 
 | Configuration and bench | Runs | Wall time of one run under the full load (s) | Sum (s) |
 |---|---|---|---|
