@@ -15,6 +15,7 @@ module bunstim_seq_cosim (
       .code     (inputs[4:2]),
       .range_sel(inputs[1]),
       .comp     (inputs[0]),
+      .imm      (1'b0),
       .tops     (outputs[28]),
       .topr     (outputs[27]),
       .bots     (outputs[26]),
@@ -35,7 +36,10 @@ module bunstim_seq_cosim (
       .spm1     (outputs[3]),
       .spm0     (outputs[2]),
       .spi      (outputs[1]),
-      .bias_en  (outputs[0])
+      .bias_en  (outputs[0]),
+      .prb      (),
+      .imcode   (),
+      .imerr    ()
   );
 
 endmodule

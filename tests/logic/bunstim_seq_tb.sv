@@ -1,6 +1,8 @@
 // Self-checking testbench of the bunstim sequencer.
 `timescale 1ns / 1ps
 
+`include "tests/logic/bunstim_seq_reference.sv"
+
 module bunstim_seq_tb;
 
   localparam real TICK = 500.0;
@@ -17,6 +19,10 @@ module bunstim_seq_tb;
   logic [2:0] q;
   logic       spm1, spm0, spi;
   logic       bias_en;
+  logic       imm = 1'b0;
+  logic       prb;
+  logic [2:0] imcode;
+  logic       imerr;
 
   bunstim_seq dut (.*);
 
@@ -24,7 +30,10 @@ module bunstim_seq_tb;
 
   // ELECTRODE AND COMPARATOR STAND-IN
   // The residual in mV, judged against the selected threshold while the strobe is high.
+  // While PRB is high the comparator reads the probe voltage instead, so a decision taken
+  // after the probe has stopped reads the residual and picks a wrong band.
   real residual_mv = 0.0;
+  real probe_mv = 0.0;
   int  failures = 0;
   int  checks = 0;
 
@@ -35,16 +44,74 @@ module bunstim_seq_tb;
   endfunction
 
   logic decision = 1'b0;
-  always @(posedge comp_clk) decision <= residual_mv > threshold_mv(tap);
+  always @(posedge comp_clk) decision <= (prb ? probe_mv : residual_mv) > threshold_mv(tap);
   assign comp = decision;
+
+  // Only the first failures are printed, since one slip can fail every later edge.
+  localparam int PRINTED_FAILURES = 40;
 
   task automatic check(input bit condition, input string what);
     checks++;
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t: %s", $time, what);
+      if (failures <= PRINTED_FAILURES) $display("FAIL at %0t: %s", $time, what);
+      if (failures == PRINTED_FAILURES) $display("FAIL: further failures are counted, not printed");
     end
   endtask
+
+  // REFERENCE
+  // The sequencer as it was before the mode runs beside the device on the same inputs with
+  // its own comparator stand-in. Until a train is measured, every output they share must
+  // match at every clock edge and reset edge.
+  logic        reference_comp_clk, reference_decision = 1'b0;
+  logic [7:1]  reference_tap;
+  logic [28:0] device_lines, reference_lines;
+  bit          compare_reference = 1'b1;
+
+  bunstim_seq_reference reference (
+      .clk, .rst_n, .en, .code, .range_sel,
+      .comp     (reference_decision),
+      .tops     (reference_lines[28]),
+      .topr     (reference_lines[27]),
+      .bots     (reference_lines[26]),
+      .botr     (reference_lines[25]),
+      .shs      (reference_lines[24]),
+      .shr      (reference_lines[23]),
+      .st0      (reference_lines[22]),
+      .st1      (reference_lines[21]),
+      .st2      (reference_lines[20]),
+      .stor     (reference_lines[19]),
+      .stpm     (reference_lines[18]),
+      .range_q  (reference_lines[17]),
+      .chen     (reference_lines[16]),
+      .meas     (reference_lines[15]),
+      .tap      (reference_tap),
+      .comp_clk (reference_comp_clk),
+      .q        (reference_lines[6:4]),
+      .spm1     (reference_lines[3]),
+      .spm0     (reference_lines[2]),
+      .spi      (reference_lines[1]),
+      .bias_en  (reference_lines[0])
+  );
+
+  assign reference_lines[14:8] = reference_tap;
+  assign reference_lines[7] = reference_comp_clk;
+  assign device_lines = {tops, topr, bots, botr, shs, shr, st0, st1, st2, stor, stpm, range_q,
+                         chen, meas, tap, comp_clk, q, spm1, spm0, spi, bias_en};
+
+  always @(posedge reference_comp_clk)
+    reference_decision <= residual_mv > threshold_mv(reference_tap);
+
+  int reference_checks = 0;
+  always @(clk or rst_n)
+    #2 if (compare_reference) begin
+      reference_checks++;
+      check(device_lines === reference_lines,
+            $sformatf("IMM low: outputs %b, reference %b", device_lines, reference_lines));
+      check(prb === 1'b0 && imerr === 1'b0 && imcode === reference.code_q,
+            $sformatf("IMM low: PRB %b, IMERR %b, IMCODE %b, setting %b", prb, imerr, imcode,
+                      reference.code_q));
+    end
 
   // INVARIANTS
   logic bridge, steering;
@@ -274,6 +341,7 @@ module bunstim_seq_tb;
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
+    if (failures > 0 || reset_unknowns > 0) $fatal(1, "%0d of %0d checks failed", failures, checks);
     $finish;
   end
 
@@ -285,7 +353,7 @@ module bunstim_seq_tb;
     $display("FAIL: cycle limit reached");
     $display("failures = %0d", failures + 1);
     $display("reset_unknowns = %0d", reset_unknowns);
-    $finish;
+    $fatal(1, "cycle limit reached");
   end
 
 endmodule
