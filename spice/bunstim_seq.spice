@@ -2,24 +2,27 @@
 
 .subckt bunstim_seq_io VDDD VSS CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP
 + TOPS TOPR BOTS BOTR SHS SHR ST0 ST1 ST2 STOR STPM RANGEQ CHEN MEAS
-+ T1 T2 T3 T4 T5 T6 T7 CCLK Q2 Q1 Q0 SPM1 SPM0 SPI BEN
++ T1 T2 T3 T4 T5 T6 T7 CCLK Q2 Q1 Q0 SPM1 SPM0 SPI BEN IMM PRB IMC2 IMC1 IMC0 IMERR
 
 * INPUTS
 * Thresholds at a third and two thirds of the rail, so a slow edge is read once.
-Ain [CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP] [dclk drst den dc2 dc1 dc0 drange dcomp] seq_in
+Ain [CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP IMM] [dclk drst den dc2 dc1 dc0 drange dcomp dimm] seq_in
 .model seq_in adc_bridge(in_low={vdd/3} in_high={2*vdd/3} rise_delay=1p fall_delay=1p)
 
 * SEQUENCER
 * The model card bunstim_seq_cosim is given by the deck, which knows the project root.
-Aseq [dclk drst den dc2 dc1 dc0 drange dcomp]
+Aseq [dclk drst den dc2 dc1 dc0 drange dcomp dimm]
 + [dtops dtopr dbots dbotr dshs dshr dst0 dst1 dst2 dstor dstpm drangeq dchen dmeas
-+  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben] bunstim_seq_cosim
++  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben
++  dprb dimc2 dimc1 dimc0 dimerr] bunstim_seq_cosim
 
 * OUTPUTS
 Aout [dtops dtopr dbots dbotr dshs dshr dst0 dst1 dst2 dstor dstpm drangeq dchen dmeas
-+  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben]
++  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben
++  dprb dimc2 dimc1 dimc0 dimerr]
 + [atops atopr abots abotr ashs ashr ast0 ast1 ast2 astor astpm arangeq achen ameas
-+  at7 at6 at5 at4 at3 at2 at1 acclk aq2 aq1 aq0 aspm1 aspm0 aspi aben] seq_out
++  at7 at6 at5 at4 at3 at2 at1 acclk aq2 aq1 aq0 aspm1 aspm0 aspi aben
++  aprb aimc2 aimc1 aimc0 aimerr] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n input_load=1f)
 
 * Each line leaves the logic through a kit buffer, so the blocks see real edges.
@@ -52,4 +55,9 @@ Xbspm1 aspm1 VSS VSS VDDD VDDD SPM1 sky130_fd_sc_hd__buf_2
 Xbspm0 aspm0 VSS VSS VDDD VDDD SPM0 sky130_fd_sc_hd__buf_2
 Xbspi aspi VSS VSS VDDD VDDD SPI sky130_fd_sc_hd__buf_2
 Xbben aben VSS VSS VDDD VDDD BEN sky130_fd_sc_hd__buf_2
+Xbprb aprb VSS VSS VDDD VDDD PRB sky130_fd_sc_hd__buf_2
+Xbimc2 aimc2 VSS VSS VDDD VDDD IMC2 sky130_fd_sc_hd__buf_2
+Xbimc1 aimc1 VSS VSS VDDD VDDD IMC1 sky130_fd_sc_hd__buf_2
+Xbimc0 aimc0 VSS VSS VDDD VDDD IMC0 sky130_fd_sc_hd__buf_2
+Xbimerr aimerr VSS VSS VDDD VDDD IMERR sky130_fd_sc_hd__buf_2
 .ends
