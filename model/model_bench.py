@@ -9,7 +9,6 @@ import sys
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import bunstim_model as model  # noqa: E402
 import measure  # noqa: E402
