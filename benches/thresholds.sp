@@ -20,17 +20,17 @@ VSLOT2 slot2 0 PWL(0 0 1u 0 6u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0 9u 0 r=1u)
 VSLOT3 slot3 0 PWL(0 0 1u 0 6.5u 0 6.501u {vdd} 7u {vdd} 7.001u 0 9u 0 r=1u)
 
 * TAP SEQUENCES
-* The eight windows of threshold k run from 1 us + 64 us (k - 1). Each window takes
+* The seven windows of threshold k run from 1 us + 56 us (k - 1). Each window takes
 * the taps of the binary search for a residual near threshold k: T4 first, T2 or T6
 * second, an odd tap third. Threshold k is read at the strobe where the search reads
 * it, and the taps after that strobe follow one of the two possible paths.
-BT1 pt1 0 V = time < 65u ? v(slot3) : 0
-BT2 pt2 0 V = time < 193u ? v(slot2) : 0
-BT3 pt3 0 V = time > 65u && time < 193u ? v(slot3) : 0
+BT1 pt1 0 V = time < 57u ? v(slot3) : 0
+BT2 pt2 0 V = time < 169u ? v(slot2) : 0
+BT3 pt3 0 V = time > 57u && time < 169u ? v(slot3) : 0
 BT4 pt4 0 V = v(slot1)
-BT5 pt5 0 V = time > 193u && time < 385u ? v(slot3) : 0
-BT6 pt6 0 V = time > 193u ? v(slot2) : 0
-BT7 pt7 0 V = time > 385u ? v(slot3) : 0
+BT5 pt5 0 V = time > 169u && time < 337u ? v(slot3) : 0
+BT6 pt6 0 V = time > 169u ? v(slot2) : 0
+BT7 pt7 0 V = time > 337u ? v(slot3) : 0
 XBEN pen 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 XBMEAS pmeas 0 0 vddd vddd meas sky130_fd_sc_hd__buf_2
 XBT1 pt1 0 0 vddd vddd t1 sky130_fd_sc_hd__buf_2
@@ -72,9 +72,10 @@ save v(out) v(e) v(ec) v(ret)
 let nominal = (vector(7) - 3) * 25m
 compose strobe values 3 2 3 1 3 2 3
 let errors = vector(7)
+let inside = unitvec(7)
 let first = 1u
 let period = 8u
-let span = 20m
+let span = 10m
 let running = 0
 let window = 0
 let k = 0
@@ -84,7 +85,9 @@ repeat 7
   let lo = nominal[k] - span
   let hi = nominal[k] + span
   let m = 1
-  repeat 8
+  let highs = 0
+  let lows = 0
+  repeat 7
     let start = first + window * period
 
     * residual at rest, just before MEAS
@@ -92,7 +95,7 @@ repeat 7
     delete all
     stop when time > $&pause
     if running = 0
-      tran 5n 450u 0 20n
+      tran 5n 394u 0 20n
       let running = 1
     else
       resume
@@ -108,8 +111,10 @@ repeat 7
     let last = length(time) - 1
     if v(out)[last] > 0.9
       let hi = residual
+      let highs = highs + 1
     else
       let lo = residual
+      let lows = lows + 1
     end
 
     * next residual, set while MEAS is low
@@ -118,7 +123,7 @@ repeat 7
     stop when time > $&pause
     resume
     let target = (lo + hi) / 2
-    if m = 8
+    if m = 7
       if k < 6
         let target = nominal[k + 1]
       end
@@ -130,23 +135,59 @@ repeat 7
     let m = m + 1
   end
   let errors[k] = ((lo + hi) / 2 - nominal[k]) * 1000
+  if highs = 0
+    let inside[k] = 0
+  end
+  if lows = 0
+    let inside[k] = 0
+  end
   let k = k + 1
 end
 
 * FIGURES
+* A threshold whose decisions all fell one way lies outside the span, so it gets no
+* figure and the run fails rather than report the span's edge.
 let e0 = errors[0]
+if inside[0] = 1
+  echo "err_m75_mv = $&e0"
+else
+  echo "thresholds: the -75 mV threshold lies outside the bisection's span"
+end
 let e1 = errors[1]
+if inside[1] = 1
+  echo "err_m50_mv = $&e1"
+else
+  echo "thresholds: the -50 mV threshold lies outside the bisection's span"
+end
 let e2 = errors[2]
+if inside[2] = 1
+  echo "err_m25_mv = $&e2"
+else
+  echo "thresholds: the -25 mV threshold lies outside the bisection's span"
+end
 let e3 = errors[3]
+if inside[3] = 1
+  echo "err_0_mv = $&e3"
+else
+  echo "thresholds: the 0 mV threshold lies outside the bisection's span"
+end
 let e4 = errors[4]
+if inside[4] = 1
+  echo "err_p25_mv = $&e4"
+else
+  echo "thresholds: the +25 mV threshold lies outside the bisection's span"
+end
 let e5 = errors[5]
+if inside[5] = 1
+  echo "err_p50_mv = $&e5"
+else
+  echo "thresholds: the +50 mV threshold lies outside the bisection's span"
+end
 let e6 = errors[6]
-echo "err_m75_mv = $&e0"
-echo "err_m50_mv = $&e1"
-echo "err_m25_mv = $&e2"
-echo "err_0_mv = $&e3"
-echo "err_p25_mv = $&e4"
-echo "err_p50_mv = $&e5"
-echo "err_p75_mv = $&e6"
+if inside[6] = 1
+  echo "err_p75_mv = $&e6"
+else
+  echo "thresholds: the +75 mV threshold lies outside the bisection's span"
+end
 .endc
 .end
