@@ -77,9 +77,9 @@ one tick before it and opens one tick after it.
   runs: its phases switch the bridge with no phase current, and its windows and actions
   still balance whatever residual made the probe read low. The host sees IMERR for the
   whole train and can restart with EN.
-- EN falling during the sequence stops it at the second clock edge after the fall (the
-  synchroniser). PRB, MEAS, CHEN and the taps drop and both shorts close, as at a train's
-  end, and no train runs. Q keeps its value if the latch has not happened. The next rise of
+- EN falling during the sequence stops it at the third clock edge after the fall, as EN
+  passes two synchroniser stages. PRB, MEAS, CHEN and the taps drop and both shorts close,
+  as at a train's end, and no train runs. Q keeps its value if the latch has not happened. The next rise of
   EN starts a new sequence, which waits for its own 160 ticks of short.
 - RST_N low drops PRB at once with the bridge and steering lines and closes the shorts at
   the next clock edge. The band, Q, IMCODE and IMERR are cleared.
@@ -89,4 +89,9 @@ one tick before it and opens one tick after it.
 - With IMM low every other output behaves as before the mode, PRB and IMERR stay low and
   IMCODE is CODE as sampled.
 
-The tick numbers above were read from an Icarus simulation of rtl/bunstim_seq.sv.
+The tick numbers above are from Icarus simulations of rtl/bunstim_seq.sv, and
+tests/logic/bunstim_seq_tb.sv (`make logic`) checks every line against this table, tick by
+tick, for each band at both ranges, after a reset and after idle times with the shorts
+closed. It also drops EN and RST_N at eleven points of the sequence, changes CODE, RANGE
+and IMM during trains, and runs the sequencer as it was before the mode beside the new one
+while IMM is low, with every shared output compared at every clock edge.
