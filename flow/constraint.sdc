@@ -10,7 +10,7 @@ set_timing_derate -late 1.05
 set_input_delay 100 -clock clk -clock_fall [get_ports comp]
 
 # The other inputs come from the bench and are given a fifth of the period for pads and wiring.
-set_input_delay 100 -clock clk [get_ports {rst_n en code[*] range_sel}]
+set_input_delay 100 -clock clk [get_ports {rst_n en code[*] range_sel imm}]
 
 # OUTPUTS
 # Every output passes a kit buffer before a level shifter or switch gate, and that path is
