@@ -29,11 +29,16 @@ VCODE2 code2 0 {vdd*floor(code/4)}
 VCODE1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VCODE0 code0 0 {vdd*(code-2*floor(code/2))}
 VRANGE range 0 {vdd*high_range}
+* The impedance-measurement mode stays off unless a deck sets imm.
+.param imm=0
+VIMM imm 0 {vdd*imm}
 
 XDUT vhv vdda vddm vddd 0 stim ret iref clk rst_n en code2 code1 code0 range
-+ q2 q1 q0 spm1 spm0 spi bunstim
++ q2 q1 q0 spm1 spm0 spi imm imc2 imc1 imc0 imerr bunstim
 
 * ELECTRODE
-Rel stim e 1k
-Cel e ret 10n
+* A deck may scale the load by load: R times load, C divided by it.
+.param load=1
+Rel stim e {1k*load}
+Cel e ret {10n/load}
 .ic v(e)={residual} v(ret)=0
