@@ -65,6 +65,44 @@ class Cycles(unittest.TestCase):
         self.assertEqual(status, 1)
 
 
+class CyclesAfterProbe(unittest.TestCase):
+    # Codes 101 and 40 mV before 60 us; from a train start at 144.25 us codes 111, 011 and 100,
+    # residuals -12, +4 and -2 mV.
+    def figures(self, *extra):
+        status, figures = run("cycles", case("cycles_after_probe.txt"), "--cycles", "3", *extra)
+        self.assertEqual(status, 0)
+        return figures
+
+    def test_counted_from_the_train_start(self):
+        figures = self.figures("--first", "144.25e-6", "--farad", "3.846e-9")
+        self.assertEqual([figures[f"code_{n}"] for n in (1, 2, 3)], [7, 3, 4])
+        self.assertAlmostEqual(figures["res_1_mv"], -12.0, places=4)
+        self.assertAlmostEqual(figures["res_mv"], -2.0, places=4)
+        self.assertAlmostEqual(figures["q_left_1_pc"], -46.152, places=3)
+        self.assertAlmostEqual(figures["res_max_mv"], 12.0, places=4)
+
+    def test_default_start_reads_the_first_cycle_of_the_table(self):
+        figures = self.figures()
+        self.assertEqual(figures["code_1"], 5)
+        self.assertAlmostEqual(figures["res_1_mv"], 40.0, places=4)
+
+    def test_charge_follows_the_capacitance(self):
+        figures = self.figures("--first", "144.25e-6")
+        self.assertAlmostEqual(figures["q_left_1_pc"], -120.0, places=3)
+        self.assertAlmostEqual(figures["res_max_mv"], 12.0, places=4)
+
+    def test_start_too_late_for_the_table_fails(self):
+        status, figures = run("cycles", case("cycles_after_probe.txt"), "--cycles", "3",
+                              "--first", "200e-6")
+        self.assertEqual(status, 1)
+        self.assertEqual(figures, {})
+
+    def test_zero_capacitance_fails(self):
+        status, _ = run("cycles", case("cycles_after_probe.txt"), "--cycles", "3",
+                        "--first", "144.25e-6", "--farad", "0")
+        self.assertEqual(status, 1)
+
+
 class Worst(unittest.TestCase):
     def test_both_orders(self):
         self.assertEqual(measure.worst([-5.0, 3.0]), -5.0)

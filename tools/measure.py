@@ -92,7 +92,7 @@ def worst(values):
     return max(values, key=abs)
 
 
-def cycle_figures(table, cycles, first=FIRST_CATHODIC):
+def cycle_figures(table, cycles, first=FIRST_CATHODIC, farad=ELECTRODE_FARAD):
     figures = {}
     charges = []
     for number in range(1, cycles + 1):
@@ -100,10 +100,10 @@ def cycle_figures(table, cycles, first=FIRST_CATHODIC):
         left = residual(table, start + CYCLE_END)
         figures[f"code_{number}"] = latched_code(table, start + LATCH_READ)
         figures[f"res_{number}_mv"] = left * 1e3
-        charges.append(left * ELECTRODE_FARAD * 1e12)
+        charges.append(left * farad * 1e12)
         figures[f"q_left_{number}_pc"] = charges[-1]
     figures["q_left_max_pc"] = abs(worst(charges))
-    figures["res_max_mv"] = abs(worst(charges)) / (ELECTRODE_FARAD * 1e9)
+    figures["res_max_mv"] = abs(worst(charges)) / (farad * 1e9)
     figures["res_mv"] = figures[f"res_{cycles}_mv"]
     return figures
 
@@ -138,6 +138,10 @@ def main(argv=None):
     cycles = commands.add_parser("cycles", help="codes and charge left after each cycle")
     cycles.add_argument("table")
     cycles.add_argument("--cycles", type=int, required=True)
+    cycles.add_argument("--first", type=float, default=FIRST_CATHODIC,
+                        help="time of the train's first cathodic edge")
+    cycles.add_argument("--farad", type=float, default=ELECTRODE_FARAD,
+                        help="electrode capacitance, for the charges")
     idle = commands.add_parser("idle", help="average supply current in two spans")
     idle.add_argument("table")
     idle.add_argument("--idle", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
@@ -151,7 +155,9 @@ def main(argv=None):
     try:
         if arguments.command == "cycles":
             table = load(in_run_folder(arguments.table))
-            print_figures(cycle_figures(table, arguments.cycles))
+            if arguments.first < 0 or arguments.farad <= 0:
+                raise MeasureError("the train's start must not be negative, nor the capacitance zero")
+            print_figures(cycle_figures(table, arguments.cycles, arguments.first, arguments.farad))
         elif arguments.command == "after":
             table = load(in_run_folder(arguments.table))
             print_figures(settled(table, arguments.at, arguments.since))
