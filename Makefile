@@ -55,9 +55,10 @@ build/vl/bunstim_seq_vl.so: rtl/bunstim_seq_cosim.sv rtl/bunstim_seq.sv
 	cd build/vl && ngspice -b $(VLNGGEN) +systemverilogext+v bunstim_seq_vl.v bunstim_seq.v >vlnggen.log 2>&1
 	@test -f $@ || { cat build/vl/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
-build/logic/bunstim_seq_tb.vvp: rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv
+# The testbench includes the sequencer before the mode as its reference, by a path from the root.
+build/logic/bunstim_seq_tb.vvp: rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv tests/logic/bunstim_seq_reference.sv
 	@mkdir -p build/logic
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ rtl/bunstim_seq.sv tests/logic/bunstim_seq_tb.sv
 
 logic: build/logic/bunstim_seq_tb.vvp
 	vvp -n $<
