@@ -16,7 +16,8 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 FIRST_CATHODIC = 2.25e-6  # fifth rising clock edge of the channel harness
 READ_TICK = 59.5  # the last strobe of the window
-END_TICK = 89.5  # before the next cathodic edge
+LATCH_TICK = 60.5  # Q holds the window's code
+STOP_TICK = 61.5
 CURVE_VOLTAGE = 2.5  # code currents are taken here, inside compliance at every corner
 
 # The chain stores its offset 2.75 to 3.75 us before the strobes, which removes what is
@@ -269,16 +270,29 @@ def chain_deck(environment):
             + "\n".join(text) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
 
-def channel_deck(environment):
-    stop = FIRST_CATHODIC + (END_TICK + 0.5) * model.TICK
-    return (header(environment, "bunstim model: whole channel, one pulse from 0 mV, high range, code 111")
+# Whole-channel cycles that the fit never used: another code, a load near compliance and a
+# preset residual. Each runs one cycle up to the latch, since agree_mv reads the window.
+HELD_OUT = {
+    "c101": {"code": 5, "residual": 0.0, "load": 1.0, "about": "code 101 from 0 mV"},
+    "k1p4": {"code": 7, "residual": 0.0, "load": 1.4, "about": "code 111 from 0 mV at 1.4 times the load"},
+    "m40": {"code": 7, "residual": -0.040, "load": 1.0, "about": "code 111 from -40 mV"},
+}
+
+
+def channel_deck(environment, name, case):
+    stop = FIRST_CATHODIC + STOP_TICK * model.TICK
+    load = model.Load.scaled(case["load"])
+    title = f"bunstim model: whole channel, one pulse, {case['about']}, high range"
+    return (header(environment, title)
             + f".include {ROOT}/spice/bunstim.spice\n"
-            + ".param code=7 high_range=1 residual=0 en_off=1\n"
+            + f".param code={case['code']} high_range=1 residual={case['residual']:g} en_off=1\n"
             + f".include {ROOT}/benches/channel_harness.spice\n"
             + f'.model bunstim_seq_cosim d_cosim(simulation="{ROOT}/build/vl/bunstim_seq_vl.so")\n'
-            + ".control\nsave v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n"
+            + ".control\n"
+            + f"alter rel = {load.resistance:.6g}\nalter cel = {load.capacitance:.6g}\n"
+            + "save v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n"
             + f"tran 20n {stop * 1e6:.3f}u\nset wr_singlescale\nset wr_vecnames\n"
-            + "wrdata channel.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n.endc\n.end\n")
+            + f"wrdata {name}.txt v(e) v(ret) v(q2) v(q1) v(q0) v(vddd)\n.endc\n.end\n")
 
 
 # FIGURES
@@ -469,21 +483,31 @@ def phase_parameters(log, names=("vc_before", "vc_gap", "vc_after")):
     return require(read_figures(log), names, log)
 
 
-def channel_figures(folder):
-    table = read_table(os.path.join(folder, "channel.txt"))
+def channel_figures(path):
+    """Residual read at the last strobe and the latched code, from one whole-channel cycle."""
+    table = read_table(path)
     if "time" not in table:
-        raise BenchError("channel.txt has no time column")
+        raise BenchError(f"{path} has no time column")
+    for tick in (READ_TICK, LATCH_TICK):
+        if not table["time"][0] <= FIRST_CATHODIC + tick * model.TICK <= table["time"][-1]:
+            raise BenchError(f"{path} ends before tick {tick}")
 
-    def residual(tick):
-        time = FIRST_CATHODIC + tick * model.TICK
-        if not table["time"][0] <= time <= table["time"][-1]:
-            raise BenchError(f"channel.txt ends before tick {tick}")
-        return float(np.interp(time, table["time"], table["v(e)"]) - np.interp(time, table["time"], table["v(ret)"]))
+    def value(name, tick):
+        return float(np.interp(FIRST_CATHODIC + tick * model.TICK, table["time"], table[name]))
 
-    time = FIRST_CATHODIC + 60.5 * model.TICK
-    half = np.interp(time, table["time"], table["v(vddd)"]) / 2
-    bits = [np.interp(time, table["time"], table[f"v(q{bit})"]) > half for bit in (2, 1, 0)]
-    return residual(READ_TICK), residual(END_TICK), 4 * bits[0] + 2 * bits[1] + bits[2]
+    half = value("v(vddd)", LATCH_TICK) / 2
+    bits = [value(f"v(q{bit})", LATCH_TICK) > half for bit in (2, 1, 0)]
+    return value("v(e)", READ_TICK) - value("v(ret)", READ_TICK), 4 * bits[0] + 2 * bits[1] + bits[2]
+
+
+def agreement(cases):
+    """agree_mv: the worst |model - transistors| of the read residual over the held-out cases."""
+    if not cases:
+        raise BenchError("no held-out case to compare")
+    differences = [abs(model_read - transistor_read) for model_read, transistor_read in cases.values()]
+    if not all(math.isfinite(difference) for difference in differences):
+        raise BenchError("a held-out residual is not finite")
+    return max(differences) * 1e3
 
 
 def environment_settings():
@@ -586,19 +610,22 @@ def main():
         channel = model.Channel.from_parameters(parameters)
 
         # MODEL AGAINST TRANSISTORS
-        record, _ = model.cycle(channel, 0.0, 7, True, load)
-        simulate(folder, "model_channel", channel_deck(environment))
-        read, end, code = channel_figures(folder)
-
-        figures = {
-            "agree_mv": abs(record.read - read) * 1e3,
-            "end_diff_mv": (record.end - end) * 1e3,
-            "res_model_mv": record.read * 1e3,
-            "res_transistor_mv": read * 1e3,
-            "end_model_mv": record.end * 1e3,
-            "end_transistor_mv": end * 1e3,
-            "code_model": record.code,
-            "code_transistor": code,
+        held_out, figures = {}, {}
+        for name, case in HELD_OUT.items():
+            load = model.Load.scaled(case["load"])
+            record, _ = model.cycle(channel, case["residual"], case["code"], True, load)
+            simulate(folder, f"model_{name}", channel_deck(environment, name, case))
+            read, code = channel_figures(os.path.join(folder, f"{name}.txt"))
+            held_out[name] = (record.read, read)
+            figures.update({
+                f"agree_{name}_mv": abs(record.read - read) * 1e3,
+                f"res_{name}_model_mv": record.read * 1e3,
+                f"res_{name}_transistor_mv": read * 1e3,
+                f"code_{name}_model": record.code,
+                f"code_{name}_transistor": code,
+            })
+        figures = {"agree_mv": agreement(held_out)} | figures
+        figures.update({
             "mismatch_pct": parameters["mismatch"] * 100,
             "mismatch_fixed_pc": parameters["mismatch_charge"] * 1e12,
             "pm_effect_mv": measured * 1e3,
@@ -607,7 +634,7 @@ def main():
             "or_share": parameters["regulation_share"],
             "pulse_net_mv": (pulses[7][2] - pulses[7][0]) * 1e3,
             "pulse_net_c1_mv": (pulses[1][2] - pulses[1][0]) * 1e3,
-        }
+        })
         figures.update({f"i_high_c{code}_ua": sink_figures[f"i_high_c{code}_ua"] for code in range(1, 8)})
         figures.update({f"i_low_c{code}_ua": sink_figures[f"i_low_c{code}_ua"] for code in range(1, 8)})
         figures.update({name: sink_figures[name] for name in ("i_or_high_ua", "i_pm_high_ua", "i_or_low_ua",

@@ -363,5 +363,37 @@ class GateDevice(unittest.TestCase):
             model_bench.gate_device(self.NETLIST, "bunstim_comparator", "sky130_fd_pr__nfet_01v8", "XP", "PA")
 
 
+class HeldOut(unittest.TestCase):
+    def test_window_read_and_latched_code(self):
+        read, code = model_bench.channel_figures(case("model_window.txt"))
+        self.assertAlmostEqual(read, 0.030, delta=1e-9)
+        self.assertEqual(code, 5)
+
+    def test_table_ending_before_the_latch_fails(self):
+        for name in ("model_window_short.txt", "model_no_such_window.txt", "model_garbled.txt"):
+            with self.subTest(name=name), self.assertRaises(model_bench.BenchError):
+                model_bench.channel_figures(case(name))
+
+    def test_agreement_is_the_worst_case_in_either_order(self):
+        cases = {"c101": (0.0100, 0.0102), "k1p4": (0.0050, 0.0020), "m40": (-0.0300, -0.0301)}
+        self.assertAlmostEqual(model_bench.agreement(cases), 3.0, places=9)
+        self.assertAlmostEqual(model_bench.agreement(dict(reversed(list(cases.items())))), 3.0, places=9)
+        swapped = {name: (transistor, model_read) for name, (model_read, transistor) in cases.items()}
+        self.assertAlmostEqual(model_bench.agreement(swapped), 3.0, places=9)
+
+    def test_agreement_without_cases_or_with_nan_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.agreement({})
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.agreement({"c101": (float("nan"), 0.0), "m40": (0.0, 0.001)})
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.agreement({"m40": (0.0, 0.001), "c101": (float("nan"), 0.0)})
+
+    def test_held_out_cases_are_outside_the_fit(self):
+        cases = [(case["code"], case["residual"], case["load"]) for case in model_bench.HELD_OUT.values()]
+        self.assertEqual(sorted(cases), [(5, 0.0, 1.0), (7, -0.040, 1.0), (7, 0.0, 1.4)])
+        self.assertNotIn((7, 0.0, 1.0), cases)
+
+
 if __name__ == "__main__":
     unittest.main()
