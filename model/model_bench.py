@@ -19,10 +19,14 @@ READ_TICK = 59.5  # the last strobe of the window
 LATCH_TICK = 60.5  # Q holds the window's code
 STOP_TICK = 61.5
 CURVE_VOLTAGE = 2.5  # code currents are taken here, inside compliance at every corner
+PROBE_VOLTAGE = 0.05  # STIM while the probe runs into a nominal electrode
 
 # The chain stores its offset 2.75 to 3.75 us before the strobes, which removes what is
 # slower than about 50 kHz, so the noise band starts there.
 NOISE_BAND = (50e3, 100e6)
+# The store switches' noise on XP and XN is read up to far above their own corner, so it
+# sums to the kT/C that their opening freezes on the store capacitors.
+STORE_BAND = (50e3, 100e9)
 PREAMP_DEVICE = "msky130_fd_pr__nfet_01v8_lvt"  # the preamplifier's input pair
 
 # Same settings as signoff's own runs; the command bench runs ngspice itself.
@@ -186,9 +190,15 @@ def sink_deck(environment):
                 alter("shr", 1, vdd), "alter vret dc = 0.1", "op", "let resistance = -0.1 / i(vret)",
                 'echo "r_short_ohm = $&resistance"']
 
+    # impedance probe into STIM with the bridge open
+    control += [alter("shr", 0, vdd), f"alter vstim dc = {PROBE_VOLTAGE:g}", f"alter vprb dc = {vdd:g}", "op",
+                "let current = i(vstim) * 1e6", 'echo "i_probe_ua = $&current"']
+
     return (header(environment, "bunstim model: output stage at DC")
             + output_stage(environment, {"range": 1, "ben": 1})
             + "* stand-ins for the op-amp and comparator bias diodes\nRBOP vdda ibop 100k\nRBCMP vdda ibcmp 100k\n"
+            + "VDDM vddm 0 {vdd}\nVCHEN chen 0 {vdd}\nVPRB prb 0 0\n"
+            + instance(environment["netlist"], "bunstim_probe", "Xprobe") + "\n"
             + f"VSTIM stim 0 dc {CURVE_VOLTAGE:g}\nVRET ret 0 dc {CURVE_VOLTAGE:g}\n"
             + ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
 
@@ -263,6 +273,8 @@ def chain_deck(environment):
     band = f"dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}"
     control += ['echo "section subtractor"', f"noise v(sub) vres {band} 1", "print all",
                 'echo "section preamplifier"', f"noise v(xcmp.pa, xcmp.pb) vres {band} 1", "print all",
+                'echo "section store"',
+                f"noise v(xcmp.xp, xcmp.xn) vres dec 10 {STORE_BAND[0]:g} {STORE_BAND[1]:g} 1", "print all",
                 'echo "section end"',
                 "alter @iinj[acmag] = 1", f"ac {band}",
                 "let transimpedance = mag(v(sub))", "wrdata chain_ret_ac.txt transimpedance"]
@@ -304,7 +316,7 @@ def sink_parameters(folder, log):
     if not np.allclose(voltage, list(anodic.values())[0]):
         raise BenchError("sink curves are on different voltage grids")
     names = [f"i_{name}_c{code}_ua" for name in ("high", "low") for code in range(1, 8)]
-    names += ["i_or_high_ua", "i_pm_high_ua", "i_or_low_ua", "i_pm_low_ua", "r_top_ohm", "r_short_ohm"]
+    names += ["i_or_high_ua", "i_pm_high_ua", "i_or_low_ua", "i_pm_low_ua", "r_top_ohm", "r_short_ohm", "i_probe_ua"]
     require(figures, names, log)
     return figures, {
         "voltage": voltage.tolist(),
@@ -351,30 +363,33 @@ def chain_parameters(folder, log, temperature, vdd, r_short, netlist):
     noise = noise_estimate(terms, replacements)
 
     # The preamplifier is read while it stores, with both inputs on MID, which holds the
-    # subtractor's noise off it and adds that of the store switches.
-    preamp = noise_estimate(preamp_terms, {})
+    # subtractor's noise off it. The store switches are open at the strobe, so their terms
+    # leave it and come back as the kT/C that the store freezes.
+    store = store_switch_pattern(netlist)
+    preamp = noise_estimate(preamp_terms, {"store_switches": (store, 0.0)})
     noise["preamp_output"] = preamp["output"]
     noise["left_out"] += [name for name in preamp["left_out"] if name not in noise["left_out"]]
+    noise["store_output"] = store_noise(noise_terms(read_figures(log, "store")), store)
     noise.update({"gain": gain, "opamp_offset": opamp_offset, "drain_current": drain_current,
                   "drain_conductance": drain_conductance, "taps": taps, "mid": v_mid,
-                  "preamp_gain": preamp_gain, "preamp_offset": preamp_offset})
+                  "preamp_gain": preamp_gain, "preamp_offset": preamp_offset, "id_over_gm": preamp_id / preamp_gm})
     return noise
 
 
-def cell_devices(netlist, cell):
-    """Devices of one subcircuit as (name, nets, model), nets in lower case.
+def cell_elements(netlist, cell):
+    """Instances of one subcircuit as (name, nets, model, parameters), nets in lower case.
 
-    Drawn cells come extracted, with devices named X0, X1, ... and fingers or units as
-    devices of their own, so a device is found by its nets and model, never by its name.
+    Continuation lines are joined, and parameters keep those whose value is a plain number
+    (an expression in quotes or braces is dropped).
     """
     try:
         with open(netlist) as handle:
-            lines = handle.read().splitlines()
+            text = handle.read()
     except OSError as error:
         raise BenchError(f"{netlist}: {error}")
-    devices, inside = [], False
-    for line in lines:
-        fields = line.split()
+    elements, inside = [], False
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        fields = re.sub(r"'[^']*'|\{[^}]*\}", "x", line).split()
         if not fields:
             continue
         if fields[0].lower() == ".subckt":
@@ -383,8 +398,28 @@ def cell_devices(netlist, cell):
         if fields[0].lower() == ".ends":
             inside = False
             continue
-        if inside and fields[0][0] in "xXmM" and len(fields) > 5:
-            devices.append((fields[0].lower(), [net.lower() for net in fields[1:5]], fields[5]))
+        if not inside or fields[0][0] not in "xXmM":
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        parameters = {}
+        for field in fields[1:]:
+            key, _, value = field.partition("=")
+            try:
+                parameters[key.lower()] = float(value)
+            except ValueError:
+                continue
+        if len(positional) >= 3:
+            elements.append((fields[0].lower(), [net.lower() for net in positional[:-1]], positional[-1], parameters))
+    return elements
+
+
+def cell_devices(netlist, cell):
+    """Transistors of one subcircuit as (name, nets, model), nets in lower case.
+
+    Drawn cells come extracted, with devices named X0, X1, ... and fingers or units as
+    devices of their own, so a device is found by its nets and model, never by its name.
+    """
+    devices = [(name, nets, model) for name, nets, model, _ in cell_elements(netlist, cell) if len(nets) == 4]
     if not devices:
         raise BenchError(f"{netlist}: no devices of {cell}")
     return devices
@@ -397,6 +432,23 @@ def shunt_switch_pattern(netlist, cell, electrode, instance):
     if not names:
         raise BenchError(f"{netlist}: no 5 V NMOS from {electrode} to VSS in {cell}")
     return rf"{instance}\.(?:{'|'.join(names)})\."
+
+
+def store_switch_pattern(netlist):
+    """Noise-term pattern of the comparator's store switches, those from MID to XP or XN."""
+    names = [re.escape(name) for name, nets, _ in cell_devices(netlist, "bunstim_comparator")
+             if {nets[0], nets[2]} in ({"mid", "xp"}, {"mid", "xn"})]
+    if len(names) < 2:
+        raise BenchError(f"{netlist}: no store switch from MID to each of XP and XN")
+    return rf"xcmp\.(?:{'|'.join(names)})\."
+
+
+def store_noise(terms, pattern):
+    """v = sqrt(sum v_i^2) of the store switches' terms on XP - XN: kT/C of both store nodes."""
+    matched = [value for name, value in terms.items() if re.search(pattern, name)]
+    if not matched or not all(math.isfinite(value) and value >= 0 for value in matched):
+        raise BenchError("the store switches have no finite noise on XP - XN")
+    return math.sqrt(sum(value ** 2 for value in matched))
 
 
 def gate_device(netlist, cell, model, gate, drain):
@@ -479,6 +531,220 @@ def noise_estimate(terms, replacements):
     }
 
 
+# THRESHOLD SPREAD
+# The matching coefficients are those of the models that signoff's header includes,
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_<device>
+# gives sigma(dVth) = A / sqrt(W L mult) with W and L in um, and the poly resistor's body
+# and head take sw_mm_sky130_fd_pr__res_high_po / sqrt(W L mult) and
+# sw_mm_sky130_fd_pr__res_generic_po_head / sqrt(W mult). The MOS coefficients equal those of
+# libs.tech/ngspice, but its res_high_po body coefficient (0.0317) is not the one simulated.
+NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+HIGH_PO_LENGTH = 0.247  # leff = l + 0.247 and a head of width w + 0.1558, as the kit's high_po body
+HIGH_PO_HEAD_WIDTH = 0.1558
+
+
+def kit_matching(header_path):
+    """Matching coefficients, high_po sheet and head resistance from the model files that the header includes."""
+    try:
+        with open(header_path) as handle:
+            includes = re.findall(r"^\.include\s+\"?([^\s\"]+)", handle.read(), re.MULTILINE | re.IGNORECASE)
+        files = {os.path.basename(path): path for path in includes}
+        sheet = next(path for name, path in files.items() if name.startswith("parameters_res_"))
+        texts = {}
+        for key, path in (("models_global.spice", files["models_global.spice"]),
+                          ("models_resistors.spice", files["models_resistors.spice"]), ("sheet", sheet)):
+            with open(path) as handle:
+                texts[key] = handle.read()
+    except (OSError, KeyError, StopIteration) as error:
+        raise BenchError(f"{header_path}: the kit's model files are not all included ({error})") from None
+    matching = {"vth0": {model: float(value) for model, value in
+                         re.findall(rf"sw_mm_vth0_(\w+)\s*=\s*{NUMBER}", texts["models_global.spice"])}}
+    patterns = {
+        "body": ("models_global.spice", rf"sw_mm_sky130_fd_pr__res_high_po\s*=\s*{NUMBER}"),
+        "head": ("models_global.spice", rf"sw_mm_sky130_fd_pr__res_generic_po_head\s*=\s*{NUMBER}"),
+        "sheet": ("sheet", rf"sw_sky130_fd_pr__res_high_po_rs\s*=\s*\{{\s*{NUMBER}"),
+        "head_ohm": ("models_resistors.spice", rf"subckt\s+sky130_fd_pr__res_high_po\s[^$]*?rhead_ps\s*=\s*{NUMBER}"),
+    }
+    for key, (text, pattern) in patterns.items():
+        match = re.search(pattern, texts[text])
+        if not match:
+            raise BenchError(f"{header_path}: no {key} of the high_po resistor in the kit's model files")
+        matching[key] = float(match.group(1))
+    if not matching["vth0"]:
+        raise BenchError(f"{header_path}: no threshold matching coefficient in the kit's model files")
+    return matching
+
+
+def size(parameters, key, where):
+    if key not in parameters or parameters[key] <= 0:
+        raise BenchError(f"{where}: no positive {key}")
+    return parameters[key]
+
+
+def mos_offset(matching, name, model, parameters):
+    """sigma(dVth) = A / sqrt(W L mult) of one device."""
+    if model not in matching["vth0"]:
+        raise BenchError(f"{name}: the kit gives {model} no threshold matching coefficient")
+    area = size(parameters, "w", name) * size(parameters, "l", name) * parameters.get("mult", 1.0)
+    return matching["vth0"][model] / math.sqrt(area)
+
+
+def resistor_spread(matching, name, model, parameters):
+    """(R, sigma_R) of one high_po resistor: R = R_sheet (l + 0.247) / w + R_head / (w + 0.1558)."""
+    width = parameters.get("w")
+    suffix = re.search(r"res_high_po_(\d)p(\d+)$", model)
+    if width is None and suffix:
+        width = float(f"{suffix.group(1)}.{suffix.group(2)}")
+    if "res_high_po" not in model or not width:
+        raise BenchError(f"{name}: {model} is not a high_po resistor of known width")
+    length = size(parameters, "l", name)
+    mult = parameters.get("mult", 1.0)
+    body = matching["sheet"] * (length + HIGH_PO_LENGTH) / width
+    head = matching["head_ohm"] / (width + HIGH_PO_HEAD_WIDTH)
+    spread = math.hypot(body * matching["body"] / math.sqrt(width * length * mult),
+                        head * matching["head"] / math.sqrt(width * mult))
+    return (body + head) / mult, spread / mult
+
+
+def pair_side(elements, matching, gate, drain):
+    """sigma(dVth) of one side of a pair, its units weighted by width: sum (w_i / W)^2 sigma_i^2."""
+    units = [(name, model, parameters) for name, nets, model, parameters in elements
+             if len(nets) == 4 and nets[1] == gate and drain in (nets[0], nets[2])]
+    if not units:
+        raise BenchError(f"no transistor with gate {gate} on {drain}")
+    total = sum(size(parameters, "w", name) for name, _, parameters in units)
+    return math.sqrt(sum((parameters["w"] / total * mos_offset(matching, name, model, parameters)) ** 2
+                         for name, model, parameters in units))
+
+
+def resistors(elements, matching):
+    return [(nets[0], nets[1], *resistor_spread(matching, name, model, parameters))
+            for name, nets, model, parameters in elements if "res_" in model]
+
+
+def series_chain(parts, start, end):
+    """(R, sigma_R) of the one chain of resistors in series from start to end.
+
+    Every node on the way must join exactly two resistors; a branch or two routes fail.
+    """
+    degree = {}
+    for a, b, _, _ in parts:
+        degree[a], degree[b] = degree.get(a, 0) + 1, degree.get(b, 0) + 1
+    routes = []
+    for first in (index for index, (a, b, _, _) in enumerate(parts) if start in (a, b)):
+        total, variance, node, index = 0.0, 0.0, start, first
+        while True:
+            a, b, resistance, spread = parts[index]
+            total, variance = total + resistance, variance + spread ** 2
+            previous, node = node, b if node == a else a
+            if node == end:
+                routes.append((total, math.sqrt(variance)))
+                break
+            if degree[node] != 2 or node == start:
+                break
+            index = next(number for number, (c, d, _, _) in enumerate(parts)
+                         if node in (c, d) and number != index)
+    if len(routes) != 1:
+        raise BenchError(f"the resistors from {start} to {end} are not one series chain")
+    return routes[0]
+
+
+def node_voltages(parts, top, bottom):
+    """Nodal solution of a resistor network with top at 1 and bottom at 0."""
+    nodes = sorted({node for a, b, _, _ in parts for node in (a, b)} - {top, bottom})
+    index = {node: number for number, node in enumerate(nodes)}
+    conductance = np.zeros((len(nodes), len(nodes)))
+    source = np.zeros(len(nodes))
+    for a, b, resistance, _ in parts:
+        for here, there in ((a, b), (b, a)):
+            if here in index:
+                conductance[index[here], index[here]] += 1 / resistance
+                if there in index:
+                    conductance[index[here], index[there]] -= 1 / resistance
+                elif there == top:
+                    source[index[here]] += 1 / resistance
+    try:
+        values = np.linalg.solve(conductance, source)
+    except np.linalg.LinAlgError:
+        raise BenchError("the resistor string has a floating node") from None
+    return {top: 1.0, bottom: 0.0} | {node: float(values[index[node]]) for node in nodes}
+
+
+def string_spread(elements, matching, vdd, gain):
+    """d(V_k) for each string resistor at one sigma: -(dV_tap,k - dV_mid) VDDM / G, as rows."""
+    parts = resistors(elements, matching)
+    degree = {}
+    for a, b, _, _ in parts:
+        degree[a], degree[b] = degree.get(a, 0) + 1, degree.get(b, 0) + 1
+    ends = [node for node, count in degree.items() if count == 1]
+    tops = [node for node in ends if any(node in nets and "vddm" in nets for _, nets, _, _ in elements)]
+    if len(ends) != 2 or len(tops) != 1:
+        raise BenchError("the threshold string needs two ends, one of them switched to VDDM")
+    top, bottom = tops[0], next(node for node in ends if node != tops[0])
+    taps = []
+    for number in range(1, 8):
+        found = {nets[0] if nets[2] == "tap" else nets[2] for _, nets, _, _ in elements
+                 if len(nets) == 4 and nets[1] == f"t{number}" and "tap" in (nets[0], nets[2])}
+        if len(found) != 1:
+            raise BenchError(f"tap T{number} does not select one node of the string")
+        taps.append(found.pop())
+
+    def levels(network):
+        voltages = node_voltages(network, top, bottom)
+        return np.array([-(voltages[tap] - voltages["mid"]) * vdd / gain for tap in taps])
+
+    nominal = levels(parts)
+    rows = []
+    for number, (a, b, resistance, spread) in enumerate(parts):
+        changed = list(parts)
+        changed[number] = (a, b, resistance * (1 + 1e-6), spread)
+        rows.append((levels(changed) - nominal) / (resistance * 1e-6) * spread)
+    return np.array(rows)
+
+
+def threshold_spread(netlist, matching, vdd, gain, id_over_gm, preamp_gain, levels):
+    """Covariance of the seven thresholds across chips, referred to the electrode.
+
+    The preamplifier's pair, its loads ((dR / R) I_D / g_m) and the latch over the
+    preamplifier's gain shift every threshold alike. The latch's cross-coupled devices are
+    taken at the weight of its input pair, which bounds their share from above; the string's resistors move each tap
+    against MID; the ratio R2 / R1 of the STIM side scales every threshold. The op-amp's
+    offset is stored, so it does not appear.
+    """
+    comparator = cell_elements(netlist, "bunstim_comparator")
+    pair = math.hypot(pair_side(comparator, matching, "xp", "pa"), pair_side(comparator, matching, "xn", "pb"))
+    loads = resistors(comparator, matching)
+    load = math.hypot(*(spread / resistance for resistance, spread in
+                        (series_chain(loads, side, "vddm") for side in ("pa", "pb")))) * id_over_gm
+    latch = math.hypot(pair_side(comparator, matching, "pa", "xa"), pair_side(comparator, matching, "pb", "xb"),
+                       *(mos_offset(matching, name, model, parameters) for name, nets, model, parameters in comparator
+                         if len(nets) == 4 and {nets[1], nets[0]} == {"la", "lb"} or
+                         len(nets) == 4 and {nets[1], nets[2]} == {"la", "lb"}))
+    common = math.sqrt(pair ** 2 + load ** 2 + (latch / preamp_gain) ** 2) / gain
+
+    string = string_spread(cell_elements(netlist, "bunstim_ladder"), matching, vdd, gain)
+    network = resistors(cell_elements(netlist, "bunstim_diffnet"), matching)
+    ratio = math.hypot(*(spread / resistance for resistance, spread in
+                         (series_chain(network, "es", "inn"), series_chain(network, "inn", "out"))))
+    levels = np.asarray(levels, dtype=float)
+    covariance = common ** 2 * np.ones((7, 7)) + string.T @ string + ratio ** 2 * np.outer(levels, levels)
+    parts = {"pair": pair / gain, "load": load / gain, "latch": latch / preamp_gain / gain, "common": common,
+             "string": float(np.sqrt(np.diag(string.T @ string)).max()), "ratio": ratio}
+    return covariance, parts
+
+
+def decision_noise(subtractor, preamplifier, store, gain):
+    """(v_store, v_strobe) referred to the electrode: sqrt(v_sub^2 + v_kTC^2) / G and sqrt(v_sub^2 + v_pre^2) / G.
+
+    The store and each strobe sample the subtractor (a correlated double sample, whose
+    white part counts twice in power), and the store also freezes kT/C of its capacitors.
+    """
+    values = (subtractor, preamplifier, store)
+    if not all(math.isfinite(value) and value >= 0 for value in values) or not gain > 0:
+        raise BenchError("a noise part is negative or not finite")
+    return math.hypot(subtractor, store) / gain, math.hypot(subtractor, preamplifier) / gain
+
+
 def phase_parameters(log, names=("vc_before", "vc_gap", "vc_after")):
     return require(read_figures(log), names, log)
 
@@ -555,6 +821,14 @@ def main():
         chain = chain_parameters(folder, simulate(folder, "model_chain", chain_deck(environment)),
                                  environment["temp"], environment["vdd"], sink_figures["r_short_ohm"],
                                  environment["netlist"])
+        matching = kit_matching(environment["header"])
+        levels = [(chain["mid"] - tap) / chain["gain"] for tap in chain["taps"]]
+        covariance, spread = threshold_spread(environment["netlist"], matching, environment["vdd"], chain["gain"],
+                                              chain["id_over_gm"], chain["preamp_gain"], levels)
+
+        subtractor = chain["output"]
+        preamplifier = chain["preamp_output"] / chain["preamp_gain"]
+        noise_store, noise_strobe = decision_noise(subtractor, preamplifier, chain["store_output"], chain["gain"])
         parameters = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
             "vhv": environment["vhv"], "vdd": environment["vdd"], "temp": environment["temp"],
@@ -564,9 +838,11 @@ def main():
             "i_low": [sink_figures[f"i_low_c{code}_ua"] * 1e-6 for code in range(1, 8)],
             "i_or_high": sink_figures["i_or_high_ua"] * 1e-6, "i_pm_high": sink_figures["i_pm_high_ua"] * 1e-6,
             "i_or_low": sink_figures["i_or_low_ua"] * 1e-6, "i_pm_low": sink_figures["i_pm_low_ua"] * 1e-6,
+            "i_probe": sink_figures["i_probe_ua"] * 1e-6,
             "chain": {key: chain[key] for key in ("gain", "opamp_offset", "preamp_offset", "drain_current",
-                                                  "drain_conductance", "taps", "mid")} | {"stored": True},
-            "noise_rms": math.hypot(chain["output"], chain["preamp_output"] / chain["preamp_gain"]) / chain["gain"],
+                                                  "drain_conductance", "taps", "mid")}
+            | {"threshold_covariance": covariance.tolist()},
+            "noise_store_rms": noise_store, "noise_strobe_rms": noise_strobe,
             "phase": {f"c{code}": dict(zip(("before", "gap", "after"), values)) for code, values in pulses.items()}
             | {"c7_modulated": dict(zip(("before", "gap", "after"), modulated)),
                "regulation": dict(zip(("before", "after"), regulated))},
@@ -603,7 +879,8 @@ def main():
 
         # REGULATION SHARE
         before, after = regulated
-        curve_only, _ = model.phase_charge(channel, before, parameters["i_or_high"], model.REGULATION_TIME, load, True)
+        curve_only, _ = model.phase_charge(channel, before, parameters["i_or_high"], model.REGULATION_TICKS * model.TICK,
+                                          load, True)
         parameters["regulation_share"] = (after - before) / (curve_only - before)
         with open(os.path.join(folder, "params.json"), "w") as handle:
             json.dump(parameters, handle, indent=1)
@@ -646,13 +923,25 @@ def main():
             "preamp_gain": chain["preamp_gain"],
             "preamp_offset_mv": chain["preamp_offset"] * 1e3,
         })
-        figures.update({f"thr{number}_mv": level * 1e3 for number, level in enumerate(channel.thresholds, start=1)})
+        figures.update({f"thr{number}_mv": level * 1e3 for number, level in
+                        enumerate(model.electrode_thresholds(channel, model.Load()), start=1)})
+        sigma = np.sqrt(np.diag(covariance))
+        figures.update({f"sigma_thr{number}_mv": value * 1e3 for number, value in enumerate(sigma, start=1)})
         figures.update({
-            "noise_raw_uv": math.hypot(chain["raw_output"], chain["preamp_output"] / chain["preamp_gain"])
-            / chain["gain"] * 1e6,
-            "noise_subtractor_uv": chain["output"] / chain["gain"] * 1e6,
-            "noise_preamp_uv": chain["preamp_output"] / chain["preamp_gain"] / chain["gain"] * 1e6,
-            "noise_rms_uv": parameters["noise_rms"] * 1e6,
+            "sigma_thr_mv": float(sigma.max()) * 1e3,
+            "sigma_pair_mv": spread["pair"] * 1e3,
+            "sigma_load_mv": spread["load"] * 1e3,
+            "sigma_latch_mv": spread["latch"] * 1e3,
+            "sigma_string_mv": spread["string"] * 1e3,
+            "sigma_ratio_pct": spread["ratio"] * 100,
+            "i_probe_ua": sink_figures["i_probe_ua"],
+            "noise_raw_uv": math.hypot(chain["raw_output"], preamplifier) / chain["gain"] * 1e6,
+            "noise_subtractor_uv": subtractor / chain["gain"] * 1e6,
+            "noise_preamp_uv": preamplifier / chain["gain"] * 1e6,
+            "noise_ktc_uv": chain["store_output"] / chain["gain"] * 1e6,
+            "noise_store_uv": parameters["noise_store_rms"] * 1e6,
+            "noise_strobe_uv": parameters["noise_strobe_rms"] * 1e6,
+            "noise_rms_uv": math.hypot(parameters["noise_store_rms"], parameters["noise_strobe_rms"]) * 1e6,
         })
         notes = []
         for label in chain["switch_raw"]:
@@ -667,8 +956,11 @@ def main():
         print_figures(figures)
         for note in notes:
             print(note)
-        print("noise_rms_uv is an estimate from .noise of the subtractor and the comparator's preamplifier, "
-              "referred to the electrode, with each 5 V switch in the path taken as 4kT Ron from its operating point")
+        print("noise_rms_uv is an estimate from .noise of the subtractor, the comparator's preamplifier and its "
+              "store switches, referred to the electrode, for one decision, with each 5 V switch in the path taken "
+              "as 4kT Ron from its operating point")
+        print("sigma_thr_mv is the model's threshold spread from the devices' areas and the kit's matching "
+              "coefficients, not a mismatch simulation")
     except (BenchError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -21,7 +23,7 @@ def case(name):
 
 
 def ideal_parameters(**changes):
-    """A channel with flat sink curves, ideal taps at VCM +/- 100, 200, 300 mV and no offsets."""
+    """A channel with flat sink curves, ideal taps at VCM +/- 100, 200, 300 mV, no offsets and no chain draw."""
     parameters = {
         "vhv": 5.0, "r_top_ohm": 0.0, "r_short_ohm": 0.0,
         "sink": {"voltage": [0.0, 10.0], "cathodic": [1.0, 1.0], "anodic": [1.0, 1.0], "curve_voltage": 2.5},
@@ -31,8 +33,9 @@ def ideal_parameters(**changes):
         "mismatch": 0.0, "mismatch_charge": 0.0, "modulation_share": 1.0, "regulation_share": 1.0,
         "chain": {"gain": 4.0, "opamp_offset": 0.0, "preamp_offset": 0.0, "drain_current": 0.0,
                   "drain_conductance": 0.0, "mid": 0.9,
-                  "taps": [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)]},
-        "noise_rms": 0.0,
+                  "taps": [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)],
+                  "threshold_covariance": np.zeros((7, 7)).tolist()},
+        "noise_store_rms": 0.0, "noise_strobe_rms": 0.0, "i_probe": 20e-6,
     }
     parameters.update(changes)
     return parameters
@@ -60,21 +63,21 @@ class Actions(unittest.TestCase):
         plain, _ = model.phase_charge(channel, 0.0, 1.4e-3, model.PHASE_TIME, model.Load(), False)
         modulated, _ = model.phase_charge(channel, 0.0, 1.48e-3, model.PHASE_TIME, model.Load(), False)
         self.assertAlmostEqual(plain - modulated, 0.080, delta=1e-6)
-        self.assertEqual(model.pulse_modulation(7), "cathodic")
-        self.assertEqual(model.pulse_modulation(0), "anodic")
-        self.assertIsNone(model.pulse_modulation(3))
+        self.assertEqual(model.pulse_modulation(7), 1)
+        self.assertEqual(model.pulse_modulation(0), -1)
+        self.assertEqual(model.pulse_modulation(3), 0)
 
     def test_modulation_owed_by_111_lowers_the_next_cycle(self):
         channel = ideal_channel()
         plain, _ = model.cycle(channel, 0.0, 7, True, model.Load())
-        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed="cathodic")
+        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed=1)
         self.assertAlmostEqual(plain.read - owed.read, 0.080, delta=1e-6)
 
     def test_shares_scale_the_adjustment_charges(self):
         channel = ideal_channel(regulation_share=0.5, modulation_share=0.5)
         raised, _ = model.offset_regulation(channel, 0.0, 1, True, model.Load())
         plain, _ = model.cycle(channel, 0.0, 7, True, model.Load())
-        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed="anodic")
+        owed, _ = model.cycle(channel, 0.0, 7, True, model.Load(), owed=-1)
         self.assertAlmostEqual(raised, 0.01875, delta=1e-6)
         self.assertAlmostEqual(owed.read - plain.read, 0.040, delta=1e-6)
 
@@ -152,24 +155,102 @@ class Classification(unittest.TestCase):
         self.assertAlmostEqual(levels[0], -0.075, places=9)
         self.assertAlmostEqual(levels[6], 0.075, places=9)
 
-    def test_offsets_enter_only_when_not_stored(self):
+    def test_preamplifier_offset_stays_over_the_gain(self):
         taps = [0.9 + 0.1 * step for step in (3, 2, 1, 0, -1, -2, -3)]
-        stored = model.thresholds(taps, 0.9, 4.0, 1e-3, 4e-3, stored=True)
-        open_loop = model.thresholds(taps, 0.9, 4.0, 1e-3, 4e-3, stored=False)
-        self.assertAlmostEqual(open_loop[3] - stored[3], 1.25e-3 + 1e-3, places=9)
-
+        plain = model.thresholds(taps, 0.9, 4.0, 0.0)
+        shifted = model.thresholds(taps, 0.9, 4.0, 4e-3)
+        # PB above PA with equal inputs acts as XP above XN, so every threshold falls by V_os / G
+        self.assertTrue(np.allclose(shifted - plain, -1e-3, atol=1e-12))
 
     def test_noise_is_seeded_and_sized(self):
-        channel = ideal_channel(noise_rms=1e-3)
-        first = model.classification_noise(channel, 20000, 1)
-        self.assertTrue(np.array_equal(first, model.classification_noise(channel, 20000, 1)))
-        self.assertAlmostEqual(float(np.std(first)), 1e-3, delta=3e-5)
+        channel = ideal_channel(noise_store_rms=1e-3, noise_strobe_rms=2e-3)
+        first = model.decision_noise(channel, np.random.default_rng(1), (40000,))
+        again = model.decision_noise(channel, np.random.default_rng(1), (40000,))
+        self.assertTrue(np.array_equal(first, again))
+        self.assertEqual(first.shape, (40000, 3))
+        self.assertAlmostEqual(float(np.std(first[:, 2])), math.sqrt(5) * 1e-3, delta=4e-5)
+
+    def test_store_sample_is_shared_by_the_three_decisions(self):
+        channel = ideal_channel(noise_store_rms=2e-3, noise_strobe_rms=1e-3)
+        noise = model.decision_noise(channel, np.random.default_rng(2), (40000,))
+        shared = float(np.mean(noise[:, 0] * noise[:, 1]))
+        self.assertAlmostEqual(shared, 4e-6, delta=2e-7)
+        self.assertAlmostEqual(float(np.var(noise[:, 0] - noise[:, 1])), 2e-6, delta=1e-7)
+
+    def test_each_decision_reads_its_own_strobe(self):
+        levels = ideal_channel().thresholds
+        self.assertEqual(model.classify([0.001, -0.030, 0.030], levels), 5)
+        self.assertEqual(model.classify(0.001, levels), 4)
+        self.assertEqual(model.classify([-0.001, -0.060, -0.030], levels), 1)
+        self.assertEqual(model.classify(-0.001, levels), 3)
+
+
+class ChainReading(unittest.TestCase):
+    def channel(self):
+        channel = ideal_channel()
+        channel.drain_current = 1e-6
+        return channel
+
+    def test_reading_adds_i_r_and_the_drift(self):
+        values = model.readings(self.channel(), 0.010, model.Load(), model.WINDOW_STROBES)
+        # 1 uA over 2.75, 3.25 and 3.75 us on 10 nF, and 1 uA across 1 kOhm
+        self.assertTrue(np.allclose(values, [0.010 + 0.275e-3 + 1e-3, 0.010 + 0.325e-3 + 1e-3,
+                                             0.010 + 0.375e-3 + 1e-3], atol=1e-12))
+
+    def test_i_r_and_drift_grow_with_the_load(self):
+        values = model.readings(self.channel(), 0.0, model.Load.scaled(2.6), model.WINDOW_STROBES)
+        self.assertAlmostEqual(float(values[2]), 2.6 * (0.375e-3 + 1e-3), places=12)
+
+    def test_draw_lowers_the_electrode_thresholds(self):
+        levels = model.electrode_thresholds(self.channel(), model.Load())
+        self.assertAlmostEqual(float(levels[3]), -1.275e-3, places=12)
+        self.assertAlmostEqual(float(levels[0]), -0.075 - 1.375e-3, places=12)
+        self.assertAlmostEqual(float(levels[1]), -0.050 - 1.325e-3, places=12)
+
+    def test_centring_cancels_the_draw_at_nominal_load_only(self):
+        channel = self.channel()
+        channel.thresholds = channel.thresholds + 1.275e-3
+        self.assertAlmostEqual(float(model.electrode_thresholds(channel, model.Load())[3]), 0.0, places=12)
+        self.assertAlmostEqual(float(model.electrode_thresholds(channel, model.Load.scaled(2.6))[3]),
+                               -1.6 * 1.275e-3, places=12)
+
+    def test_read_is_the_electrode_not_stim(self):
+        record, _ = model.cycle(self.channel(), 0.0, 0, True, model.Load())
+        self.assertAlmostEqual(record.read, 0.375e-3, places=12)
+
+
+class ThresholdSpread(unittest.TestCase):
+    def test_offsets_follow_the_covariance(self):
+        covariance = np.diag([1.0, 4.0, 1.0, 1.0, 1.0, 1.0, 9.0]) * 1e-6
+        covariance[0, 6] = covariance[6, 0] = 2.4e-6
+        channel = ideal_channel(chain=ideal_parameters()["chain"] | {"threshold_covariance": covariance.tolist()})
+        offsets = model.chip_offsets(channel, 40000, 3)
+        self.assertTrue(np.allclose(np.cov(offsets.T), covariance, atol=2.5e-7))
+        self.assertTrue(np.array_equal(offsets, model.chip_offsets(channel, 40000, 3)))
+
+    def test_bad_covariance_fails(self):
+        for covariance in (np.eye(6), np.diag([1.0, -1.0, 1, 1, 1, 1, 1]), np.triu(np.ones((7, 7)))):
+            chain = ideal_parameters()["chain"] | {"threshold_covariance": covariance.tolist()}
+            with self.subTest(covariance=covariance.tolist()), self.assertRaises(model.ModelError):
+                ideal_channel(chain=chain)
 
 
 class Parameters(unittest.TestCase):
-    def test_nan_noise_fails(self):
+    def test_nan_or_negative_noise_fails(self):
+        for key, value in (("noise_store_rms", float("nan")), ("noise_strobe_rms", -1e-6)):
+            with self.subTest(key=key), self.assertRaises(model.ModelError):
+                ideal_channel(**{key: value})
+
+    def test_missing_mode_parameters_fail(self):
+        for key in ("i_probe", "noise_store_rms", "noise_strobe_rms"):
+            parameters = ideal_parameters()
+            del parameters[key]
+            with self.subTest(key=key), self.assertRaises(model.ModelError):
+                model.Channel.from_parameters(parameters)
+        parameters = ideal_parameters()
+        del parameters["chain"]["threshold_covariance"]
         with self.assertRaises(model.ModelError):
-            ideal_channel(noise_rms=float("nan"))
+            model.Channel.from_parameters(parameters)
 
     def test_missing_key_fails(self):
         parameters = ideal_parameters()
@@ -393,6 +474,224 @@ class HeldOut(unittest.TestCase):
         cases = [(case["code"], case["residual"], case["load"]) for case in model_bench.HELD_OUT.values()]
         self.assertEqual(sorted(cases), [(5, 0.0, 1.0), (7, -0.040, 1.0), (7, 0.0, 1.4)])
         self.assertNotIn((7, 0.0, 1.0), cases)
+
+
+class Matching(unittest.TestCase):
+    KIT = case("model_kit")
+    NETLIST = case("model_chain_cells.spice")
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.header = os.path.join(self.folder, "header.spice")
+        names = ("parameters_res_nom.spice", "models_global.spice", "models_resistors.spice")
+        with open(self.header, "w") as handle:
+            handle.write("* tt\n" + "".join(f".include {os.path.abspath(os.path.join(self.KIT, name))}\n"
+                                           for name in names))
+        self.matching = model_bench.kit_matching(self.header)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    @staticmethod
+    def high_po(length, body=0.01, head=0.05):
+        resistance = 300.0 * (length + 0.247) / 0.69 + 100.0
+        spread = math.hypot(300.0 * (length + 0.247) / 0.69 * body / math.sqrt(0.69 * length),
+                            100.0 * head / math.sqrt(0.69))
+        return resistance, spread
+
+    def test_kit_coefficients(self):
+        self.assertEqual(self.matching["vth0"], {"sky130_fd_pr__nfet_01v8": 2e-3, "sky130_fd_pr__nfet_01v8_lvt": 4e-3})
+        self.assertEqual((self.matching["body"], self.matching["head"]), (0.01, 0.05))
+        self.assertEqual((self.matching["sheet"], self.matching["head_ohm"]), (300.0, 84.58))
+
+    def test_header_without_the_kit_files_fails(self):
+        with open(self.header, "w") as handle:
+            handle.write(f".include {os.path.abspath(os.path.join(self.KIT, 'models_global.spice'))}\n")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.kit_matching(self.header)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.kit_matching(os.path.join(self.folder, "no_such_header.spice"))
+
+    def test_device_spreads(self):
+        offset = model_bench.mos_offset(self.matching, "x2", "sky130_fd_pr__nfet_01v8_lvt", {"w": 8.0, "l": 2.0})
+        self.assertAlmostEqual(offset, 1e-3, places=12)
+        resistance, spread = model_bench.resistor_spread(self.matching, "x5", "sky130_fd_pr__res_high_po_0p69",
+                                                         {"l": 99.753})
+        self.assertAlmostEqual(resistance, self.high_po(99.753)[0], places=6)
+        self.assertAlmostEqual(spread, self.high_po(99.753)[1], places=9)
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.mos_offset(self.matching, "x9", "sky130_fd_pr__pfet_01v8_hvt", {"w": 1.0, "l": 1.0})
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.mos_offset(self.matching, "x9", "sky130_fd_pr__nfet_01v8", {"w": 1.0})
+
+    def test_units_of_a_side_average_as_one_device(self):
+        elements = model_bench.cell_elements(self.NETLIST, "bunstim_comparator")
+        two_units = model_bench.pair_side(elements, self.matching, "xp", "pa")
+        one_device = model_bench.pair_side(elements, self.matching, "xn", "pb")
+        self.assertAlmostEqual(two_units, 4e-3 / math.sqrt(32), places=12)
+        self.assertAlmostEqual(one_device, 4e-3 / math.sqrt(32), places=12)
+
+    def test_series_chain_and_a_branch(self):
+        parts = [("a", "b", 100.0, 3.0), ("b", "c", 200.0, 4.0), ("c", "d", 50.0, 12.0)]
+        self.assertEqual(model_bench.series_chain(parts, "a", "c"), (300.0, 5.0))
+        self.assertEqual(model_bench.series_chain(list(reversed(parts)), "c", "a"), (300.0, 5.0))
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.series_chain(parts + [("b", "e", 10.0, 1.0)], "a", "c")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.series_chain(parts, "a", "z")
+
+    def test_divider_voltages(self):
+        voltages = model_bench.node_voltages([("top", "m", 300.0, 0.0), ("m", "bottom", 100.0, 0.0)], "top", "bottom")
+        self.assertAlmostEqual(voltages["m"], 0.25, places=12)
+
+    def test_string_spread_of_equal_segments(self):
+        rows = model_bench.string_spread(model_bench.cell_elements(self.NETLIST, "bunstim_ladder"), self.matching,
+                                         1.8, 4.0)
+        variance = np.sum(rows ** 2, axis=0)
+        relative = self.high_po(20.0)[1] / self.high_po(20.0)[0]
+        # a tap m segments from MID on a string of N: (VDD s / N)^2 m (N - m) / N, over G^2
+        expected = [(1.8 * relative / 8) ** 2 * m * (8 - m) / 8 / 16 for m in (3, 2, 1, 0, 1, 2, 3)]
+        self.assertTrue(np.allclose(variance, expected, rtol=1e-4, atol=1e-18))
+
+    def test_threshold_spread_parts(self):
+        levels = [-0.075, -0.050, -0.025, 0.0, 0.025, 0.050, 0.075]
+        covariance, parts = model_bench.threshold_spread(self.NETLIST, self.matching, 1.8, 4.0, 0.05, 10.0, levels)
+        self.assertAlmostEqual(parts["pair"], 1e-3 / 4, places=12)
+        pa = self.high_po(99.753)
+        load = math.hypot(math.sqrt(2) * pa[1] / (2 * pa[0]), self.high_po(199.753)[1] / self.high_po(199.753)[0])
+        self.assertAlmostEqual(parts["load"], load * 0.05 / 4, places=12)
+        self.assertAlmostEqual(parts["latch"], math.sqrt(2 * 2e-6 + 2 * 4e-6) / 10 / 4, places=12)
+        ratio = math.hypot(pa[1] / pa[0] / math.sqrt(2), pa[1] / pa[0])
+        self.assertAlmostEqual(parts["ratio"], ratio, places=12)
+        self.assertAlmostEqual(covariance[3, 3], parts["common"] ** 2, places=15)
+        self.assertTrue(np.allclose(covariance, covariance.T))
+        self.assertAlmostEqual(covariance[0, 0], covariance[6, 6], places=15)
+        self.assertGreater(covariance[0, 0], parts["common"] ** 2 + (ratio * 0.075) ** 2)
+
+    def test_missing_cell_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.threshold_spread(case("model_bridge_cells.spice"), self.matching, 1.8, 4.0, 0.05, 10.0,
+                                         [0.0] * 7)
+
+
+class StoreNoise(unittest.TestCase):
+    def test_store_switches_by_their_nets(self):
+        pattern = model_bench.store_switch_pattern(case("model_chain_cells.spice"))
+        self.assertEqual(pattern, r"xcmp\.(?:x0|x1)\.")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.store_switch_pattern(case("model_bridge_cells.spice"))
+
+    def test_kt_over_c_of_both_nodes(self):
+        terms = {"m.xcmp.x0.msky130_fd_pr__nfet_01v8_lvt": 3e-5, "m.xcmp.x1.msky130_fd_pr__nfet_01v8_lvt": 4e-5,
+                 "m.xcmp.x2.msky130_fd_pr__nfet_01v8_lvt": 1e-3}
+        self.assertAlmostEqual(model_bench.store_noise(terms, r"xcmp\.(?:x0|x1)\."), 5e-5, places=15)
+        terms["m.xcmp.x1.msky130_fd_pr__nfet_01v8_lvt"] = float("nan")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.store_noise(terms, r"xcmp\.(?:x0|x1)\.")
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.store_noise(terms, r"xcmp\.(?:x7)\.")
+
+    def test_subtractor_counts_twice_in_power(self):
+        store, strobe = model_bench.decision_noise(4e-4, 3e-4, 0.0, 4.0)
+        self.assertAlmostEqual(store ** 2 + strobe ** 2, (2 * 16e-8 + 9e-8) / 16, places=18)
+        store, strobe = model_bench.decision_noise(0.0, 0.0, 2e-4, 4.0)
+        self.assertEqual((store, strobe), (5e-5, 0.0))
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.decision_noise(float("nan"), 0.0, 0.0, 4.0)
+
+
+class Mode(unittest.TestCase):
+    def test_code_limit_by_band_and_range(self):
+        self.assertEqual([model.code_limit(band, True) for band in range(8)], [0, 0, 0, 0, 7, 7, 4, 3])
+        self.assertEqual([model.code_limit(band, False) for band in range(8)], [0, 0, 0, 0, 7, 7, 7, 7])
+
+    def test_code_in_use_is_the_smaller(self):
+        self.assertEqual(model.code_in_use(5, 7, True), (3, False))
+        self.assertEqual(model.code_in_use(2, 7, True), (2, False))
+        self.assertEqual(model.code_in_use(5, 7, False), (5, False))
+        self.assertEqual(model.code_in_use(7, 3, False), (0, True))
+        used, error = model.code_in_use(7, np.array([4, 6, 2]), True)
+        self.assertEqual(used.tolist(), [7, 4, 0])
+        self.assertEqual(error.tolist(), [False, False, True])
+
+    def test_regulation_ticks(self):
+        self.assertEqual(int(model.regulation_ticks(1, -1)), 10)
+        self.assertEqual(int(model.regulation_ticks(1, 5)), 10)
+        self.assertEqual(int(model.regulation_ticks(2, 6)), 6)
+        self.assertEqual(int(model.regulation_ticks(5, 7)), 4)
+        self.assertEqual(int(model.regulation_ticks(0, 7)), 10)
+        self.assertEqual(int(model.regulation_ticks(7, 6)), 10)
+
+    def test_small_electrode_regulates_in_place_of_modulating(self):
+        channel = ideal_channel()
+        record, owed = model.cycle(channel, 0.1, 0, True, model.Load(), band=7)
+        self.assertEqual((record.code, record.action, owed), (7, "regulate", 0))
+        self.assertAlmostEqual(record.end, 0.1 - 0.0375, delta=1e-6)
+        record, owed = model.cycle(channel, -0.1, 0, True, model.Load(), band=6)
+        self.assertAlmostEqual(record.end, -0.1 + 0.0375, delta=1e-6)
+        record, owed = model.cycle(channel, 0.1, 0, True, model.Load(), band=5)
+        self.assertEqual((record.action, owed), ("modulate", 1))
+        self.assertAlmostEqual(record.end, 0.1, delta=1e-9)
+
+    def test_shortened_regulations(self):
+        channel = ideal_channel()
+        for band, expected in ((5, 0.060 - 0.0375), (6, 0.060 - 0.0225), (7, 0.060 - 0.015)):
+            with self.subTest(band=band):
+                record, _ = model.cycle(channel, 0.060, 0, True, model.Load(), band=band)
+                self.assertEqual(record.code, 6)
+                self.assertAlmostEqual(record.end, expected, delta=1e-6)
+        record, _ = model.cycle(channel, -0.060, 0, True, model.Load(), band=7)
+        self.assertAlmostEqual(record.end, -0.060 + 0.015, delta=1e-6)
+
+    def test_probe_reads_i_p_times_r_plus_t_over_c(self):
+        measured = model.probe(ideal_channel(), model.Load())
+        self.assertTrue(np.allclose(measured.readings, [0.0405, 0.0415, 0.0425], atol=1e-12))
+        self.assertEqual(measured.band, 5)
+        self.assertAlmostEqual(measured.end, 0.023, places=12)
+        self.assertAlmostEqual(measured.left, 0.023 * math.exp(-5.0), places=12)
+
+    def test_probe_bands_at_the_three_loads(self):
+        bands = [model.probe(ideal_channel(), model.Load.scaled(factor)).band for factor in (0.2, 1.0, 2.6)]
+        self.assertEqual(bands, [4, 5, 7])
+        readings = model.probe(ideal_channel(), model.Load.scaled(2.6)).readings
+        self.assertAlmostEqual(float(readings[0]), 20e-6 * (2600 + 10.25e-6 * 2.6 / 10e-9), places=12)
+
+    def test_probe_counts_the_chain_and_the_short_switch(self):
+        channel = ideal_channel(r_short_ohm=50.0)
+        channel.drain_current = 1e-6
+        measured = model.probe(channel, model.Load())
+        self.assertAlmostEqual(float(measured.readings[0]), 21e-6 * (1000 + 1025), places=12)
+        self.assertAlmostEqual(measured.left, 0.02415 * math.exp(-50e-6 / (1100 * 10e-9)), places=12)
+
+    def test_shorts_before_the_probe(self):
+        channel = ideal_channel()
+        plain = model.probe(channel, model.Load())
+        left = model.probe(channel, model.Load(), before=1.0)
+        self.assertAlmostEqual(float(left.readings[0] - plain.readings[0]), math.exp(-8.0), places=12)
+
+    def test_a_band_below_0_mv_raises_imerr(self):
+        channel = ideal_channel(i_probe=1e-9)
+        measured = model.probe(channel, model.Load(), channel.thresholds + 1e-3)
+        self.assertLess(measured.band, 4)
+        trains = model.run(channel, 0.0, 2, offsets=np.full(7, 1e-3), mode=True)
+        self.assertEqual((int(trains.code[0]), bool(trains.error[0])), (0, True))
+
+    def test_start_is_placed_after_the_probe(self):
+        channel = ideal_channel()
+        trains = model.run(channel, [0.085, -0.065], 3, load=model.Load.scaled(2.6), mode=True)
+        left = model.probe(channel, model.Load.scaled(2.6)).left
+        self.assertTrue(np.allclose(trains.start, np.array([0.085, -0.065]) + left))
+        self.assertEqual(trains.band.tolist(), [7, 7])
+        self.assertEqual(trains.code.tolist(), [3, 3])
+        off = model.run(channel, [0.085], 3, load=model.Load.scaled(2.6))
+        self.assertEqual((off.band.tolist(), off.code.tolist(), off.start.tolist()), ([-1], [7], [0.085]))
+
+    def test_settled_from_a_window(self):
+        reads = np.array([[0.1, 0.0], [0.05, 0.0], [0.02, 0.03], [-0.01, 0.0]])
+        self.assertEqual(model.settled_from(reads, 3).tolist(), [True, False])
+        self.assertEqual(model.settled_from(reads, 4).tolist(), [True, True])
+        with self.assertRaises(model.ModelError):
+            model.settled_from(reads, 5)
 
 
 if __name__ == "__main__":

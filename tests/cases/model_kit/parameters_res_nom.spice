@@ -1,0 +1,1 @@
+.param sw_sky130_fd_pr__res_high_po_rs = {300.0+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.035,1)
