@@ -12,6 +12,7 @@ HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "model"))
 sys.path.insert(0, os.path.join(HERE, "..", "tools"))
 import bunstim_model as model  # noqa: E402
+import load_sweep  # noqa: E402
 import model_bench  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -692,6 +693,39 @@ class Mode(unittest.TestCase):
         self.assertEqual(model.settled_from(reads, 4).tolist(), [True, True])
         with self.assertRaises(model.ModelError):
             model.settled_from(reads, 5)
+
+
+class Sweep(unittest.TestCase):
+    SINK = {"voltage": [0.0, 0.5, 10.0], "cathodic": [0.0, 1.0, 1.0], "anodic": [0.0, 1.0, 1.0],
+            "curve_voltage": 2.5}
+
+    def test_mode_keeps_a_large_load_converging(self):
+        channel = ideal_channel(sink=self.SINK)
+        offsets = np.zeros((3, 7))
+        off = load_sweep.converged_chips(channel, 2.6, False, offsets)
+        on = load_sweep.converged_chips(channel, 2.6, True, offsets)
+        self.assertEqual((off[0].tolist(), on[0].tolist()), ([False] * 3, [True] * 3))
+
+    def test_rows_and_table(self):
+        rows = load_sweep.sweep(ideal_channel(sink=self.SINK), "tt", chips=2, loads=(1.0, 2.6))
+        self.assertEqual([(row["load"], row["mode"], row["code"]) for row in rows],
+                         [(1.0, "off", "111"), (1.0, "on", "111"), (2.6, "off", "111"), (2.6, "on", "011")])
+        self.assertEqual([row["converged"] for row in rows], [2, 2, 0, 2])
+        folder = tempfile.mkdtemp()
+        try:
+            path = os.path.join(folder, "sweep.csv")
+            load_sweep.write_rows(rows, path)
+            self.assertEqual([row["converged"] for row in load_sweep.read_rows(path)], [2, 2, 0, 2])
+            load_sweep.plot(load_sweep.read_rows(path), os.path.join(folder, "sweep.png"))
+            self.assertGreater(os.path.getsize(os.path.join(folder, "sweep.png")), 1000)
+        finally:
+            shutil.rmtree(folder)
+
+    def test_missing_and_garbled_tables_fail(self):
+        for name in ("model_no_such_sweep.csv", "model_sweep_garbled.csv", "model_sweep_too_many.csv",
+                     "model_garbled.txt"):
+            with self.subTest(name=name), self.assertRaises(load_sweep.SweepError):
+                load_sweep.read_rows(case(name))
 
 
 if __name__ == "__main__":
