@@ -11,10 +11,11 @@ Ain [CLK RST_N EN CODE2 CODE1 CODE0 RANGE COMP IMM] [dclk drst den dc2 dc1 dc0 d
 
 * SEQUENCER
 * The model card bunstim_seq_cosim is given by the deck, which knows the project root.
+* The probe's five lines come first, in the wrapper's second output vector.
 Aseq [dclk drst den dc2 dc1 dc0 drange dcomp dimm]
-+ [dtops dtopr dbots dbotr dshs dshr dst0 dst1 dst2 dstor dstpm drangeq dchen dmeas
-+  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben
-+  dprb dimc2 dimc1 dimc0 dimerr] bunstim_seq_cosim
++ [dprb dimc2 dimc1 dimc0 dimerr
++  dtops dtopr dbots dbotr dshs dshr dst0 dst1 dst2 dstor dstpm drangeq dchen dmeas
++  dt7 dt6 dt5 dt4 dt3 dt2 dt1 dcclk dq2 dq1 dq0 dspm1 dspm0 dspi dben] bunstim_seq_cosim
 
 * OUTPUTS
 Aout [dtops dtopr dbots dbotr dshs dshr dst0 dst1 dst2 dstor dstpm drangeq dchen dmeas
