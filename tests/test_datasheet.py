@@ -86,5 +86,40 @@ class ExtractedTest(unittest.TestCase):
             datasheet.drawn_block(CASES, "bunstim_hbridge")
 
 
+class ModeTest(unittest.TestCase):
+    def sweep_rows(self):
+        rows = []
+        for corner in datasheet.CORNERS:
+            for load, off, on, code in ((0.2, 200, 200, "111"), (2.6, 3, 197, "011")):
+                rows.append({"corner": corner, "load": load, "mode": "off", "converged": off, "code": "111"})
+                rows.append({"corner": corner, "load": load, "mode": "on", "converged": on, "code": code})
+        return rows
+
+    def test_sweep_table_keeps_mode_order(self):
+        lines = datasheet.mode_sweep_table(self.sweep_rows()).splitlines()
+        self.assertEqual(lines[2], "| 0.2 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |")
+        self.assertEqual(lines[3], "| 2.6 | 3 / 197 | 3 / 197 | 3 / 197 | 011 |")
+
+    def test_sweep_table_without_a_mode_fails(self):
+        rows = [row for row in self.sweep_rows() if not (row["corner"] == "ff_hot" and row["mode"] == "on")]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.mode_sweep_table(rows)
+
+    def test_mode_rows_are_those_on_the_probe(self):
+        table = [{"Row": "Low-range full scale at code 111", "Limit": "", "Worst": "363.22", "Unit": "uA",
+                  "Where": "ff_hot", "Status": "met"},
+                 {"Row": "Band latched by the impedance probe at 0.2 times", "Limit": "at least 4, at most 4",
+                  "Worst": "4", "Unit": "", "Where": "tt", "Status": "met"}]
+        lines = datasheet.mode_rows(table).splitlines()
+        self.assertEqual(len(lines), 3)
+        self.assertIn("Band latched", lines[2])
+
+    def test_no_mode_rows_fails(self):
+        table = [{"Row": "Low-range full scale at code 111", "Limit": "", "Worst": "363.22", "Unit": "uA",
+                  "Where": "ff_hot", "Status": "met"}]
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.mode_rows(table)
+
+
 if __name__ == "__main__":
     unittest.main()

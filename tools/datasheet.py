@@ -19,6 +19,7 @@ import plot_channel  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import bunstim_model  # noqa: E402
+import load_sweep as sweeps  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -265,7 +266,10 @@ PINS = """| Pin | Direction | Level | Function |
 | EN | input | high | runs cycles back to back |
 | CODE[2:0] | input | | stimulation current, code times the unit |
 | RANGE | input | 1 high, 0 low | 200 uA or 50 uA unit |
-| Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action |"""
+| Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action |
+| IMM | input | high | measures the electrode before a train that EN starts |
+| IMCODE[2:0] | output | | code in use |
+| IMERR | output | high | the probe read below 0 mV, and the train runs at code 000 |"""
 
 CONDITIONS = """| Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -284,6 +288,55 @@ TIMING = """| Time in cycle | Event |
 | 26 to 30 us | RET grounded, residual read and classified (three strobes at 28.75, 29.25 and 29.75 us) |
 | 30.5 to 44 us | action: electrode short for 13.5 us, or offset regulation steered from 31 to 36 us |
 | next cycle | pulse modulation, if decoded, on one phase |"""
+
+
+PROBE_TIMING = """| Tick after EN rises | Event |
+|---|---|
+| 2 | both shorts closed, IMCODE 000 |
+| P - 4 to P - 1 | chain on, offset stored |
+| P to P + 22 | probe on (20 uA into STIM), RET short closed, subtractor connected |
+| P + 20, P + 21, P + 22 | the three decisions, with the probe still flowing |
+| P + 23 | band latched onto Q[2:0], IMCODE and IMERR set, probe off |
+| P + 24 to P + 123 | both shorts closed |
+| P + 126 | first cathodic phase of the train |"""
+
+BANDS = """| Band (Q) | Probe voltage | Z = R + T / C | Code limit, high range | Code limit, low range |
+|---|---|---|---|---|
+| 000 to 011 | below 0 mV | no probe current reached the electrode | 000, IMERR high | 000, IMERR high |
+| 100 | 0 to 25 mV | under 1.25 kOhm | 111 | 111 |
+| 101 | 25 to 50 mV | 1.25 to 2.5 kOhm | 111 | 111 |
+| 110 | 50 to 75 mV | 2.5 to 3.75 kOhm | 100 | 111 |
+| 111 | above 75 mV | above 3.75 kOhm | 011 | 111 |"""
+
+def mode_sweep(channels):
+    rows = []
+    for corner in CORNERS:
+        rows += sweeps.sweep(channels[corner], corner)
+    return rows
+
+
+def mode_sweep_table(rows):
+    found = {(row["corner"], row["load"], row["mode"]): row for row in rows}
+    loads = sorted({row["load"] for row in rows})
+    lines = ["| k | " + " | ".join(f"{corner}, off / on" for corner in CORNERS) + " | Code in use at tt |",
+             "|---|" + "---|" * len(CORNERS) + "---|"]
+    for factor in loads:
+        cells = []
+        for corner in CORNERS:
+            off, on = found.get((corner, factor, "off")), found.get((corner, factor, "on"))
+            if off is None or on is None:
+                raise DatasheetError(f"the load sweep has no {corner} row at {factor} times the load")
+            cells.append(f"{off['converged']} / {on['converged']}")
+        lines.append(f"| {factor:.1f} | " + " | ".join(cells) + f" | {found[('tt', factor, 'on')]['code']} |")
+    return "\n".join(lines)
+
+
+def mode_rows(table):
+    """The results table's rows on the mode, which are the rows that name the probe."""
+    picked = [row for row in table if "probe" in row["Row"]]
+    if not picked:
+        raise DatasheetError("the results table has no row on the impedance probe")
+    return rows_table(picked)
 
 
 def run_name(report_path):
@@ -438,6 +491,28 @@ The model, with the parameters of its block runs at tt, runs 400 cycles from +85
 
 ![Convergence over load](datasheet_convergence.png)
 
+## Impedance-measurement mode
+
+With IMM high when EN rises, the channel measures the electrode before the train and picks the code from it. A probe of 20 uA is sourced into STIM for one phase time while RET is held at VSS, so at the end of the probe STIM - RET is 20 uA times R + T / C, the impedance that sets the cathodic phase's compliance. The window's binary search classifies that voltage against the seven thresholds with the probe still flowing, and the band is held for the whole train. Each time CODE and RANGE are sampled, the code in use (IMCODE) is the smaller of CODE and the band's limit. A change of IMM during a train has no effect until EN rises again.
+
+P is 162 after a reset, and 6 when both shorts have already been closed for 160 ticks (after a train, for example). A tick is 500 ns.
+
+{PROBE_TIMING}
+
+{BANDS}
+
+In bands 110 and 111 offset regulation replaces pulse modulation (10 ticks), and the regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 ticks in band 111, because the adjustment charges are sized for 10 nF and overshoot a smaller capacitor.
+
+Rows of the mode, from imm_probe (probe at 0.2, 1 and 2.6 times the nominal load, high range, CODE 111) and imm_p85 and imm_m65 (2.6 times the load, residual placed by a bench charge pulse after the probe's short, three cycles):
+
+{mode_rows(table)}
+
+The model, with each corner's parameters from the model bench, simulates 200 chips (threshold offsets drawn from the chain's device areas and the kit's matching coefficients), each from nine starts from -100 to +100 mV over 40 cycles at high range and CODE 111. The table gives how many chips read within 25 mV at every start in windows 21 to 40, with the mode off and on.
+
+{mode_sweep_table(context['mode_sweep'])}
+
+![Convergence over load, mode off and on](datasheet_imm_convergence.png)
+
 ## Full results table
 
 {rows_table(table)}
@@ -470,6 +545,7 @@ def main(argv=None):
             "thresholds": threshold_spread(rows),
             "currents": {corner: dac_currents(channels[corner]) for corner in CORNERS},
             "sweep": load_sweep(channels["tt"]),
+            "mode_sweep": mode_sweep(channels),
         }
         transistors, model = {}, {}
         for start, residual in (("p85", 0.085), ("m65", -0.065)):
@@ -483,12 +559,13 @@ def main(argv=None):
         plot_thresholds(context["thresholds"], os.path.join(out, "datasheet_thresholds.png"))
         plot_residuals(transistors, model, os.path.join(out, "datasheet_residual.png"))
         plot_convergence(context["sweep"], os.path.join(out, "datasheet_convergence.png"))
-    except (DatasheetError, measure.MeasureError) as error:
+        sweeps.plot(context["mode_sweep"], os.path.join(out, "datasheet_imm_convergence.png"))
+    except (DatasheetError, measure.MeasureError, bunstim_model.ModelError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     with open(os.path.join(out, "datasheet.md"), "w") as handle:
         handle.write(text)
-    print(f"datasheet: {os.path.join(out, 'datasheet.md')} and five plots written")
+    print(f"datasheet: {os.path.join(out, 'datasheet.md')} and six plots written")
     return 0
 
 
