@@ -132,9 +132,9 @@ crossings: netlist layout
 	  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0; done
 
 # Recorded runs: reset, EN low, classification in the low range and after a code 111 pulse,
-# and the supply ramps, at every corner
+# the supply ramps, the subtractor's settling and the probe source alone, at every corner
 records: netlist layout
-	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp subtractor_settle; do for corner in $(CORNERS); do \
+	set -e; for bench in reset_hold en_drop classify_low classify_111 vhv_ramp vdda_ramp subtractor_settle probe_cell; do for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) $$bench --corner $$corner; done; done
 	set -e; for corner in $(CORNERS); do \
 	  signoff sim signoff/bunstim_comparator.toml comparator_layout_windows --corner $$corner; done
