@@ -297,8 +297,8 @@ Review of the signed-off design
 
 The whole CI was run on a clean clone in a folder whose path has capitals, held-out residual
 and load cases were run on transistors and against the model, and the landed circuits, benches
-and model were read. The two findings on the model (SD-1, SD-2) are repaired by later work and
-get their rows then.
+and model were read. The two findings on the model (SD-1, SD-2) were repaired with the
+impedance-measurement mode.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,34 @@ get their rows then.
      - Fix
      - Covered by
      - State
+   * - SD-1
+     - The model bench fitted the phase mismatch to output-stage pulses at codes 111 and 001
+       from 0 mV at the nominal load, and ``agree_mv`` compared the model with the channel on
+       that same case, so a wrong compliance curve or DAC gain would still pass.
+     - serious
+     - ``agree_mv`` is the worst of three whole-channel cycles that the fit never used, each run
+       up to the latch: code 101 from 0 mV, code 111 at 1.4 times the load, and code 111 from
+       -40 mV. Each case is printed. The fitted case is no longer run on transistors. The 1.4
+       times case is the worst, at about 0.3 to 0.4 mV against the row's 3 mV.
+     - ``model`` at every corner, row ``model_agreement`` (``agree_c101_mv``,
+       ``agree_k1p4_mv``, ``agree_m40_mv``); unit tests of the worst pick in both orders
+     - fixed
+   * - SD-2
+     - The model set every offset to zero, read the electrode without the chain's draw times
+       its resistance, counted the subtractor's noise once and left out kT/C of the store, and
+       had no threshold spread.
+     - serious
+     - The preamplifier's offset over the gain stays after the store. Each decision reads the
+       electrode plus the chain's draw times R, with the drift to its own strobe, so the
+       string's centring cancels it at the nominal load (threshold 4 at +0.03 mV, tt) and
+       not at 2.6 times (-1.89 mV). The store and each strobe sample the noise, and kT/C of
+       the store is added (158.6 uV a decision at tt, from 111.8). Each simulated chip draws
+       its seven thresholds once from a covariance computed from the chain's device areas and
+       the kit's matching coefficients. With the mends the held-out cycle at code 101 latches
+       100, as on transistors.
+     - ``model`` at every corner; the note on the model's window read; the README compares
+       the model's sigma with the thresholds rows at each corner
+     - fixed
    * - SD-3
      - No run showed the op-amp's stability in the store state. With CHEN high and MEAS low the
        subtractor output drives the whole 1 pF store capacitor into MID, and the amplifier wakes
@@ -373,7 +401,7 @@ Review of the plan beyond the specification
 
 The new sections of the plan (the drawn output stage and comparator, the run time, and the
 impedance-measurement mode) were read by one reader who had no part in them. The findings on
-the mode (BP-1 to BP-3) belong to the work that builds it and get their rows then.
+the mode (BP-1 to BP-3) were repaired when the mode was built.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +413,39 @@ the mode (BP-1 to BP-3) belong to the work that builds it and get their rows the
      - Fix
      - Covered by
      - State
+   * - BP-1
+     - Offset regulation and pulse modulation are sized for 10 nF. On 3.85 nF (2.6 times the
+       load) one regulation moves the electrode 98.8 mV, twice the short band's width, and
+       with the code limited to 011 the window swings for ever.
+     - serious
+     - In bands 110 and 111 offset regulation (10 ticks) replaces pulse modulation, and the
+       regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 in band 111.
+       In the model every simulated chip then converges at every load from 0.2 to 2.6 times
+       at every corner. At 1.2 times the load the probe reads near the 50 mV threshold, and
+       where it falls in band 110 the 6-tick regulations need more than three windows from
+       +-100 mV, so the plan's claim of convergence from the third window does not hold there.
+     - Rows ``imm_converge_p85`` and ``imm_converge_m65`` at every corner; the sequencer's
+       testbench (regulation lengths by band); the model's load sweep in the datasheet
+     - fixed; convergence from the third window at 1.2 times is documented
+   * - BP-2
+     - A probe at low range on 2.6 times the load holds code 111; if RANGE then rises in the
+       train, 1.4 mA into 5.2 kOhm needs 7.8 V.
+     - serious
+     - The band is held, not the code. The code in use is the smaller of CODE and the band's
+       limit for RANGE, taken whenever CODE and RANGE are sampled (tick 74 and while idle).
+     - The sequencer's testbench: CODE and RANGE changed during trains in every band
+     - fixed
+   * - BP-3
+     - 23 ticks of short before the probe keep -9.5 mV of a -20 mV residual at 0.2 times the
+       load, so the 8.4 mV probe reads below 0 mV and raises IMERR on a sound electrode; 27
+       ticks after the probe leave 71 to 100 pC of its 240 pC.
+     - moderate
+     - The probe starts once both shorts have been closed for 160 ticks (idle ticks with both
+       shorts closed count), and both shorts close for 100 ticks after it. The model leaves
+       under 10 pC after the probe's short at every load (8.97 pC at 0.2 times, tt).
+     - The sequencer's testbench (the 160 and 100 ticks); rows ``imm_band_0p2`` and
+       ``imm_code_0p2``; ``imm_p85`` and ``imm_m65``, whose charge pulse follows the short
+     - fixed
    * - BP-4
      - ngspice draws mismatch from W and L, so placement moves no sample, and a row of 8 mV
        or 1% on a drawn block alone can't see its layout. 0.6 pF more on STIM is 0.6% of a
@@ -415,4 +476,6 @@ the mode (BP-1 to BP-3) belong to the work that builds it and get their rows the
        top-switch fault reruns one balance run a corner, and no run simulates more than three
        cycles of pulses. The per-run CPU times and the whole CI's time are in the README.
      - The whole CI run and its run-time table in the README
-     - fixed
+     - fixed for the drawn blocks; with the impedance-measurement mode the whole CI took 2,530 s
+       on 58a1611 (2,225 s on 9c5fe8b), over the 40 minutes, and the mode's three-cycle runs
+       are the next cut

@@ -78,21 +78,27 @@ def read_rows(path):
     return rows
 
 
-def print_table(rows):
-    corners = list(dict.fromkeys(row["corner"] for row in rows))
-    loads = sorted({row["load"] for row in rows})
+def by_load(rows, corners):
+    """Each load with the mode-off and mode-on rows of every corner, in the corners' order."""
     found = {(row["corner"], row["load"], row["mode"]): row for row in rows}
-    print(f"chips of {rows[0]['chips']} whose every start reads within 25 mV in windows {SETTLED_WINDOW} to {CYCLES}, "
-          f"and [from window {THIRD_WINDOW} on], mode off / on (code in use with the mode)")
-    print("load_k  " + "  ".join(f"{corner:>32s}" for corner in corners))
-    for factor in loads:
-        cells = []
+    for factor in sorted({row["load"] for row in rows}):
+        pairs = []
         for corner in corners:
             off, on = found.get((corner, factor, "off")), found.get((corner, factor, "on"))
             if off is None or on is None:
                 raise SweepError(f"{corner} has no row at {factor} times the load")
-            cells.append(f"{off['converged']:>3d} / {on['converged']:>3d} [{off['third']:>3d} / {on['third']:>3d}] "
-                         f"({on['code']})")
+            pairs.append((off, on))
+        yield factor, pairs
+
+
+def print_table(rows):
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    print(f"chips of {rows[0]['chips']} whose every start reads within 25 mV in windows {SETTLED_WINDOW} to {CYCLES}, "
+          f"and [from window {THIRD_WINDOW} on], mode off / on (code in use with the mode)")
+    print("load_k  " + "  ".join(f"{corner:>32s}" for corner in corners))
+    for factor, pairs in by_load(rows, corners):
+        cells = [f"{off['converged']:>3d} / {on['converged']:>3d} [{off['third']:>3d} / {on['third']:>3d}] "
+                 f"({on['code']})" for off, on in pairs]
         print(f"{factor:6.1f}  " + "  ".join(f"{cell:>32s}" for cell in cells))
 
 

@@ -316,18 +316,14 @@ def mode_sweep(channels):
 
 
 def mode_sweep_table(rows):
-    found = {(row["corner"], row["load"], row["mode"]): row for row in rows}
-    loads = sorted({row["load"] for row in rows})
     lines = ["| k | " + " | ".join(f"{corner}, off / on" for corner in CORNERS) + " | Code in use at tt |",
              "|---|" + "---|" * len(CORNERS) + "---|"]
-    for factor in loads:
-        cells = []
-        for corner in CORNERS:
-            off, on = found.get((corner, factor, "off")), found.get((corner, factor, "on"))
-            if off is None or on is None:
-                raise DatasheetError(f"the load sweep has no {corner} row at {factor} times the load")
-            cells.append(f"{off['converged']} / {on['converged']}")
-        lines.append(f"| {factor:.1f} | " + " | ".join(cells) + f" | {found[('tt', factor, 'on')]['code']} |")
+    try:
+        for factor, pairs in sweeps.by_load(rows, CORNERS):
+            cells = [f"{off['converged']} / {on['converged']}" for off, on in pairs]
+            lines.append(f"| {factor:.1f} | " + " | ".join(cells) + f" | {pairs[0][1]['code']} |")
+    except sweeps.SweepError as error:
+        raise DatasheetError(f"load sweep: {error}") from None
     return "\n".join(lines)
 
 

@@ -1,6 +1,6 @@
 # bunstim
 
-bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, delivered as SKY130 IP. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a binary-weighted current DAC of 1.4 mA or 350 uA full scale. After every pulse a subtractor, a threshold string and a comparator on 1.8 V measure the voltage left on the electrode, and a SystemVerilog sequencer removes it by electrode shorting, offset regulation or pulse modulation.
+bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, delivered as SKY130 IP. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a binary-weighted current DAC of 1.4 mA or 350 uA full scale. After every pulse a subtractor, a threshold string and a comparator on 1.8 V measure the voltage left on the electrode, and a SystemVerilog sequencer removes it by electrode shorting, offset regulation or pulse modulation. In the impedance-measurement mode a 20 uA probe (bunstim_probe) measures the electrode before a train, and the sequencer limits the code to the largest that keeps the sink in compliance on that electrode.
 
 ```
              VHV                                     VDDM
@@ -18,12 +18,14 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
                         ^                                            ^
                         +---------------- bunstim_seq ---------------+
                               (Verilator through d_cosim, kit buffers on VDDD)
-                              CLK, RST_N, EN, CODE[2:0], RANGE in; Q[2:0], SPM1, SPM0, SPI out
+                              CLK, RST_N, EN, CODE[2:0], RANGE, IMM in
+                              Q[2:0], SPM1, SPM0, SPI, IMCODE[2:0], IMERR out
+   bunstim_probe (VDDM): 20 uA copy of the array gate into STIM while PRB is high
 ```
 
 ## Results
 
-Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 2393 s) on a clean clone of commit 23626ce in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents, the pictures of the layouts, and `make check`, which now runs the drawn blocks' configurations beside the channel's. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
+Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 2530 s) on a clean clone of commit 58a1611 in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents and the code that lays out the datasheet's table of the load sweep, which writes the same datasheet from that run's folders. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
@@ -42,10 +44,12 @@ Three blocks are drawn and extracted, capacitance only: the DAC and sink unit ar
 | Residual after three cycles from -65 mV | within 25 mV | -0.95 mV (tt) | converge_m65 | met |
 | Measurement-chain power while active, tt | 80 uW | 65.7 uW | chain_power | met |
 | Op-amp phase margin with its load, measure and store states | 60 degrees | 65.1 degrees (ff_hot, store state) | opamp_ac | met |
-| Model against transistors, residual after one pulse before any action | 3 mV | 0.016 to 0.033 mV | model | met |
-| Current between pulses (stretch) | 5 uA | 0.0011 to 0.70 uA (0.70 at ff_hot) | idle | met, gates nothing |
+| Model against transistors, worst of three whole-channel cycles outside the fit, residual read at the latch | 3 mV | 0.309 to 0.418 mV (0.418 at ss_cold, code 111 at 1.4 times the load) | model | met |
+| Current between pulses (stretch) | 5 uA | 0.0011 to 0.73 uA (0.73 at ff_hot) | idle | met, gates nothing |
 | Sequencer testbench failures and unknowns after reset | 0 | 0 and 0 | logic | met |
-| Routed sequencer: setup slack (slow), hold slack (fast), routing violations | 0, 0, 0 | 147.86 ns, 0.209 ns, 0 | flow | met |
+| Routed sequencer: setup slack (slow), hold slack (fast), routing violations | 0, 0, 0 | 147.50 ns, 0.205 ns, 0 | flow | met |
+| Band and code in use after the probe at 0.2, 1 and 2.6 times the nominal load, high range, CODE 111 (own rows, exact) | 100 and 111, 101 and 111, 111 and 011 | the same at every corner | imm_probe | met |
+| Residual after three cycles at 2.6 times the load, mode on, from +85 and -65 mV placed after the probe (own rows) | within 25 mV | +0.95 mV and +0.37 mV (ff_hot) | imm_p85, imm_m65 | met |
 | Array alone, three bit groups, 50 uA into the reference | 1.33 to 1.47 mA | 1.3608 to 1.3700 mA | array_fs, bunstim_array | met |
 | Output stage alone, low range, code 001 | within 1% | -0.137 to -0.081% | hbridge_balance, bunstim_hbridge | met |
 | Output stage drawn minus schematic, net charge of that pulse (own row) | within 1 pC | -0.047 to +0.086 pC | hbridge_balance, bunstim_hbridge | met |
@@ -66,27 +70,65 @@ Full scale is held by a replica of the output path in the reference branch. The 
 
 The plot is drawn by `make datasheet` from the channel bench at tt in the CI run (three blocks extracted), and `make typ` draws the same plot into `build/typ/`. In each cycle the cathodic phase, the gap and the anodic phase are followed by the window in which RET is grounded and the residual is read, and then by the action that the code selects. From 0 mV every window latches code 100 and shorts the electrode.
 
+### Impedance-measurement mode
+
+At code 111 the sink leaves compliance from about 1.6 times the nominal load (`doc/notes/load-compliance.md`). With IMM high when EN rises, the sequencer first measures the electrode. Both shorts are held closed until they have been closed for 160 ticks, the chain stores its offset, and bunstim_probe then sources 20 uA into STIM for 23 ticks with the RET short closed and the subtractor connected. The window's three decisions fall in the probe's ticks 20 to 22, with the probe still flowing, so the chain reads 20 uA times R + T / C, the impedance that sets the cathodic phase's compliance. The band is latched onto Q[2:0] and held for the train, both shorts close for 100 ticks, and the train starts. Each time CODE and RANGE are sampled, the code in use (IMCODE) is the smaller of CODE and the band's limit for RANGE (`doc/notes/impedance-probe-sequence.md`).
+
+| Band | Probe voltage | Limit, high range | Limit, low range |
+|---|---|---|---|
+| 000 to 011 | below 0 mV | 000, IMERR high | 000, IMERR high |
+| 100 | 0 to 25 mV | 111 | 111 |
+| 101 | 25 to 50 mV | 111 | 111 |
+| 110 | 50 to 75 mV | 100 | 111 |
+| 111 | above 75 mV | 011 | 111 |
+
+In bands 110 and 111 offset regulation replaces pulse modulation (10 ticks), and the regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 in band 111, because the adjustment charges are sized for 10 nF. With IMM low the sequencer is unchanged: its testbench runs the sequencer before the mode beside the new one and compares every shared output at every clock and reset edge.
+
+bunstim_probe is a 20 uA copy of the array gate G on VDDM. Four array-size units (5 uA each in the high range) or sixteen (1.25 uA each in the low range) feed a 1:1 PMOS mirror of W/L = 8/2 um, whose output is switched into STIM by an nfet_g5v0d10v5, so its drain blocks VHV and its gate is driven from VDDM. The mirror is off while PRB or CHEN is low. The record probe_cell (schematic, one run a corner) gave 20.15 to 20.31 uA into 0 V in the high range and 20.12 to 20.52 uA in the low range, 0.03 uA less at 150 mV, and at most 92 pA of leakage from STIM at 5.5 V (ff_hot), 4 fC a cycle. With the mode off the channel at tt leaves 11.174 pC against 11.164 pC without the probe, the difference being the switch's drain capacitance on STIM.
+
+| Probe at the load (imm_probe, CI run) | tt | ss_cold | ff_hot | Band and code, every corner | Model at tt: reading, band and code |
+|---|---|---|---|---|---|
+| 0.2 times (200 Ohm, 50 nF) | 8.53 to 8.95 mV | 8.46 to 8.88 mV | 8.65 to 9.07 mV | 100, 111 | 8.6 to 9.0 mV, 100, 111 |
+| 1 time (1 kOhm, 10 nF) | 42.34 to 44.42 mV | 42.01 to 44.08 mV | 42.87 to 44.97 mV | 101, 111 | 42.7 to 44.8 mV, 101, 111 |
+| 2.6 times (2.6 kOhm, 3.85 nF) | 108.47 to 113.73 mV | 107.78 to 113.02 mV | 109.63 to 114.94 mV | 111, 011 | 110.4 to 115.9 mV, 111, 011 |
+
+The readings are at the first and the last strobe. The model's band and code agree with the transistors at all three loads and at every corner (model figures from the model's probe with the parameters of the model bench, run while the mode was built, not in the CI run). At 0.2 times the load the probe reads 8.5 mV against the 0 mV threshold, whose three-sigma spread in the thresholds rows is within 2.5 mV at every corner, so a sound small electrode is not expected to raise IMERR.
+
+imm_p85 and imm_m65 run the probe on 2.6 times the load at high range and CODE 111, place +85 or -65 mV on the electrode with a bench charge pulse in the first cathodic phase after the probe's short, and read the residual after three cycles. From +85 mV the windows latch 111, 011 and 100 and leave 0.74, 0.79 and 0.95 mV at tt, ss_cold and ff_hot. From -65 mV they latch 001, 011 and 100 (011 in the third at ss_cold) and leave 0.03 to 0.37 mV.
+
 ### Model
 
-`model/bunstim_model.py` steps the channel one cycle at a time. Each effect is one function with its equation: the DAC's current for the code and range, the sink's compliance against the voltage that the load needs, the phase mismatch as a fixed charge and a share, the chain's draw through STIM during the window, the thresholds of the string through the subtractor's gain, the classification noise, and the three actions. Its parameters come from the `model` bench, which runs the blocks at the same corner through signoff's netlists (the three drawn blocks extracted): DC runs of the output stage for the currents of every code and the compliance curves, short pulses of the output stage for the mismatch and the adjustment charges, DC runs of the chain for the taps and the gain, and .noise runs of the subtractor and the preamplifier. In .noise each fully-on 5 V switch in the path is given 4kT Ron from its operating point, because the kit gives it negative thermal noise, and the noise figure is an estimate. The same bench runs one whole-channel cycle from 0 mV on transistors and prints agree_mv, the difference in the residual read in the window after the anodic phase, before any action.
+`model/bunstim_model.py` steps the channel one cycle at a time. Each effect is one function with its equation: the DAC's current for the code and range, the sink's compliance against the voltage that the load needs, the phase mismatch as a fixed charge and a share, the chain's draw through STIM during the window, the thresholds of the string through the subtractor's gain with the preamplifier's offset over its gain, the classification noise, the three actions, and the mode (the probe, the band, the code in use and the shortened regulations). Its parameters come from the `model` bench (`model/model_bench.py`), which runs the blocks at the same corner through signoff's netlists (the three drawn blocks extracted): DC runs of the output stage for the currents of every code and the compliance curves, short pulses of the output stage for the mismatch and the adjustment charges, DC runs of the chain for the taps, the gain and the probe current, and .noise runs of the subtractor, the preamplifier and the store switches. In .noise each fully-on 5 V switch in the path is given 4kT Ron from its operating point, because the kit gives it negative thermal noise, and the noise figure is an estimate.
+
+Each decision reads the electrode plus the chain's draw times R, with the electrode's drift to its own strobe, so the string's centring cancels the draw at the nominal load and not at other loads. The store and each strobe sample the subtractor's noise, and kT/C of the store capacitors is added. The threshold spread is a covariance of the seven thresholds that the bench computes from the chain's device areas in the netlists and the kit's matching coefficients (the preamplifier's pair and loads, the latch, the string and its ratio), and the model draws each simulated chip's offsets once from it (`doc/notes/model-window-read.md`).
+
+The same bench runs three whole-channel cycles that the fit never used, each up to the latch, and prints agree_mv, the worst difference in the residual read at the last strobe.
 
 | Figure (model bench, CI run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| agree_mv, model against transistors (row model_agreement, 3 mV) | 0.022 | 0.016 | 0.033 |
-| Residual read in the window after one pulse from 0 mV, model / transistors (mV) | 2.563 / 2.585 | 2.890 / 2.907 | 2.853 / 2.886 |
-| Difference at the end of the cycle (mV) | -0.025 | -0.017 | -0.028 |
+| agree_mv (row model_agreement, 3 mV) | 0.337 | 0.418 | 0.309 |
+| Code 101 from 0 mV: residual, model / transistors (mV) | 1.036 / 0.992 | 1.058 / 0.930 | 1.264 / 1.303 |
+| Code 111 at 1.4 times the load (mV) | 6.947 / 7.284 | 9.555 / 9.973 | 6.676 / 6.985 |
+| Code 111 from -40 mV (mV) | -37.248 / -37.205 | -36.901 / -36.858 | -36.945 / -36.895 |
 | Phase current at code 111, high and low range (uA) | 1397.1, 355.0 | 1394.5, 353.9 | 1410.7, 361.6 |
 | Offset regulation and pulse modulation currents, high range (uA) | 76.0, 81.0 | 76.0, 81.1 | 76.6, 81.7 |
-| Short-switch and top-switch on-resistance (ohm) | 51.6, 51.7 | 56.3, 53.3 | 50.9, 52.4 |
-| Outer thresholds referred to the electrode (mV) | -74.25, +76.58 | -70.49, +72.71 | -78.04, +80.49 |
-| Noise referred to the electrode, estimate from .noise (uV rms) | 111.8 | 105.5 | 123.7 |
+| Probe current (uA) | 20.19 | 20.14 | 20.30 |
+| Outer thresholds as residuals at the nominal load (mV) | -76.07, +75.84 | -72.05, +72.07 | -80.19, +79.61 |
+| Threshold 4 as a residual at the nominal load (mV) | +0.03 | +0.14 | -0.13 |
+| Noise of one decision, estimate from .noise (uV rms) | 158.6 | 149.4 | 175.2 |
+| Threshold sigma from device areas, thresholds 4 to 1 and 7 (mV) | 0.63 to 0.68 | 0.56 to 0.61 | 0.75 to 0.80 |
+| Threshold sigma of the thresholds rows, 30 samples (mV) | 0.47 to 0.58 | 0.39 to 0.50 | 0.58 to 0.70 |
 
-`make model RES=85m` prints one cycle per line at tt from the given residual, then a table of 400-cycle trains from that residual over loads of 0.2 to 2.6 times nominal (R times k, C divided by k), and the time of 10,000 cycles. From +85 mV at the parameters of tt in the CI run the first window decodes 111, the next pulse is modulated and the residual is 3.11 mV after the second cycle. Balancing converges up to k = 1.6 and fails beyond, because the sink leaves compliance when 1.4 mA times R plus the electrode's swing comes near VHV (`doc/notes/load-compliance.md`). 10,000 cycles took 2.60 s (one run of `model/bunstim_model.py` on that run's parameters, here while nothing else ran).
+The latched codes agree in every case except code 101 at ss_cold, where both read about 1 mV, next to the 0 mV threshold, and the model latches 100 where the transistors latch 011. The model's sigma is 20 to 30% above the thresholds rows' at every corner. The latch's devices are counted at the weight of the input pair, which overstates them. At ff_hot the thresholds rows' means are -4.76 mV at -75 mV and +4.72 mV at +75 mV, and the model's outer thresholds are -5.19 and +4.61 mV from nominal.
 
-The model leaves some things out, and we have not compared it with transistors there:
-- The op-amp and preamplifier offsets are read but drop out, because the chain stores its own offset. The systematic threshold errors that the thresholds bench sees (a few mV) are not in the model. Its thresholds are read at DC against MID, so they carry the string's 1.2 mV centring, while the read error that the centring offsets (the chain's current times the electrode's resistance, and the drift before the strobe) is not in the model yet.
-- The phase mismatch and the adjustment shares come from high-range pulses of the output stage, so the agreement row mainly checks the window, the chain's draw and how the parts combine, and low-range trains are not checked against transistors. Three cycles from +85 and -65 mV at tt agreed with converge_p85 and converge_m65 within 0.21 mV in one comparison by hand, whose transistor runs were made about 10 minutes before the parameters while the circuits were changing.
-- The noise estimate leaves out kT/C of the two store capacitors, and the fully-on 5 V devices outside the signal path, which read nan in .noise and are listed in the bench's output.
+`make model RES=85m` prints one cycle per line at tt from the given residual, then a table of 400-cycle trains from that residual over loads of 0.2 to 2.6 times nominal (R times k, C divided by k) with the mode off and on, and the time of 10,000 cycles. From +85 mV at the parameters of tt in the CI run the first window decodes 111, the next pulse is modulated and the residual is 3.11 mV after the second cycle. With the mode off a 400-cycle train converges up to 1.6 times the load and leaves the sink's compliance from 1.8 times. With the mode on it converges at every load, with codes 100 from 1.2 times and 011 from 1.8 times. The whole command took 3.8 s on that run's parameters, and 10,000 cycles of one train 1.39 s (one run in the CI run's folder, while nothing else ran).
+
+The load sweep (`model/load_sweep.py`, run by `make datasheet` for the datasheet) simulates 200 chips, each with its own threshold offsets, from nine starts from -100 to +100 mV over 40 cycles at high range and CODE 111, at each corner's parameters. A chip converges when every start reads within 25 mV in windows 21 to 40. With the mode off every chip converges up to 1.4 times the load at every corner, none converges from 1.6 times at ss_cold, and from 1.8 times none converges at tt and ss_cold and one of 200 at ff_hot. With the mode on every chip converges at every load from 0.2 to 2.6 times at every corner (datasheet, Impedance-measurement mode). The stricter reading of the plan, every start within 25 mV from the third window, fails at 0.2 to 0.6 times the load with the mode off or on, because one action moves 50 nF only 7.5 to 16 mV, and at 1.2 times with the mode on, where the probe reads next to the 50 mV threshold and band 110's 6-tick regulations take more windows.
+
+The model leaves some things out:
+- The phase mismatch and the adjustment shares come from high-range pulses of the output stage, so low-range trains are not checked against transistors.
+- The model reads the probe without the RET short's resistance (about 1 mV at 20 uA), because the subtractor reads RET itself.
+- The fully-on 5 V devices outside the signal path read nan in .noise and are listed in the bench's output, not counted.
 
 ### Sequencer layout
 
@@ -94,10 +136,10 @@ The model leaves some things out, and we have not compared it with transistors t
 
 | Figure (flow bench, CI run) | Result |
 |---|---|
-| Worst setup slack, both corners | 147.86 ns |
-| Worst hold slack, both corners | 0.209 ns |
-| Setup and hold slack, slow corner alone | 147.86 ns, 0.685 ns |
-| Setup and hold slack, fast corner alone | 149.26 ns, 0.211 ns |
+| Worst setup slack, both corners | 147.50 ns |
+| Worst hold slack, both corners | 0.205 ns |
+| Setup and hold slack, slow corner alone | 147.50 ns, 0.676 ns |
+| Setup and hold slack, fast corner alone | 149.22 ns, 0.207 ns |
 | Violations after detailed routing | 0 |
 
 ### Layout
@@ -140,7 +182,8 @@ Each is a patch in `tests/faults/` that signoff applies to a copy of the project
 |---|---|---|---|
 | top_switch_early | the top-switch input stage wired to the phase's bottom-switch control, so the top switch closes a tick ahead of the current | row charge_mismatch_nominal (balance, one run a corner) | 1.38 to 1.77% against 1%. The output stage's layout script has no simple form of this slip, so the fault's copy also drops the bridge's layout key and runs the patched schematic |
 | modulation_on_regulation_line | the pulse-modulation group's steering switch on the offset-regulation line, so modulation adds nothing and regulation steers both groups | row converge_p85 | 91.7 to 92.5 mV over the corners, against 25 mV. In the model bench at tt under the fault (run by hand on an earlier tree) the modulation step moved from -78.9 to 0.0 mV and the regulation step from 38.6 to 79.0 mV |
-| strobe_on_tap_edge | the comparator strobe flops clocked on swapped edges, so the strobe comes on the edge where the tap moves | row logic_bench | 3031 failed checks, against 0 |
+| strobe_on_tap_edge | the comparator strobe flops clocked on swapped edges, so the strobe comes on the edge where the tap moves | row logic_bench | 111857 failed checks, against 0 |
+| imm_limit_slip | band 111's line of the sequencer's code limit at high range repeats band 110's, 100 in place of 011, so a train on 2.6 times the load runs 800 uA out of compliance | row logic_bench (the testbench checks every band at both ranges) | 945 failed checks, against 0 |
 | array_unit_on_wrong_bit | one bit 2 unit strapped to bit 1's drain in the layout script | LVS of bunstim_array | bit 1 has one unit too many (W = 324 against 320) |
 | hbridge_finger_unstrapped | the power switches' strap loop stops one strip short, so the last source finger of each power switch is left open | LVS of bunstim_hbridge | 26 against 22 nfet_g5v0d10v5 and 53 against 47 nets |
 
@@ -158,11 +201,11 @@ Each is a patch in `tests/faults/` that signoff applies to a copy of the project
 | thresholds, worst of seven, no mismatch drawn | -5.08 mV (+75 mV) | -4.77 mV (+75 mV) | -4.14 mV (-75 mV) |
 | classify | 001, 011, 101, 111 | 001, 011, 101, 111 | 001, 011, 101, 111 |
 
-The records below have no row. `make records` makes them at every corner. The first five are from one run each with only the array extracted, at tt unless the row says otherwise, on the earlier tree with the bias enable and the IREF clamp, and were not run again on the present tree. The last three were run on this tree's blocks, one run each, by the commands in their rows.
+The records below have no row. `make records` makes them at every corner. The first five are from one run each with only the array extracted, at tt unless the row says otherwise, on the earlier tree with the bias enable and the IREF clamp. Of these only reset_hold was run again on the present tree, at tt, after the mode was added. The record probe_cell is given with the mode above. The last three were run on this tree's blocks, one run each, by the commands in their rows.
 
 | Run | Case | Result |
 |---|---|---|
-| reset_hold | RST_N held 80 us from the gap of a 111 pulse, EN low | -9.59 pC left 100 us after the reset, while the shorts discharge 1.4 V |
+| reset_hold | RST_N held 80 us from the gap of a 111 pulse, EN low | -9.37 pC left 100 us after the reset at tt, while the shorts discharge 1.4 V (run again on this tree at tt, `signoff sim signoff/bunstim.toml reset_hold --corner tt`; -9.59 pC on the earlier tree) |
 | en_drop | EN low after code 111 from +85 mV | 0.32 pC left 100 us later; the owed pulse modulation is dropped and the shorts close |
 | classify_low | the four residuals in the low range | 001, 011, 101, 111 |
 | vhv_ramp | VHV ramped from 0 to 5 V over 200 us with EN high | runs to its end at every corner and leaves up to 538 mV (tt), 596 mV (ss_cold) and 549 mV (ff_hot), which is why EN must stay low until VHV is in range |
@@ -173,25 +216,27 @@ The records below have no row. `make records` makes them at every corner. The fi
 
 ### Run times
 
-The whole CI run on 23626ce (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 2393 s (39.9 minutes) on 8 cores, on a clean clone in a folder whose path has capitals, against the 30 minutes that we aim at and the 40 that we allow. The channel's rows took 1670 s and its three faults 522 s. The drawn blocks' configurations ran after it, one at a time, in about 3 minutes together, so `make check` now starts them beside the channel's on two cores each. A second whole CI run on a924bff, which has that change and this README's first version, took 2152 s (35.9 minutes): the channel's rows 1698 s and its faults 409 s, with the three drawn blocks' configurations done while the channel's rows ran. Its four configurations ended in SIGNOFF PASS, and the datasheet that it wrote differs from the committed one only in the times of the runs.
+The whole CI run on 58a1611 (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 2530 s (42.2 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That misses the 40 minutes that we allow, and the 30 that we aim at. The channel's rows took about 34 minutes and its four faults 356 s, and the three drawn blocks' configurations ran beside the channel's. The run before it, on 9c5fe8b, did the same simulations in 2225 s (37.1 minutes) but failed, because two faults were not caught (`doc/notes/testbench-exit-code.md`). Every run of the second was 10 to 30% slower than the same run in the first, so the machine's own load varies by that much.
 
 | Configuration and bench | Runs | Wall time of one run under the full load (s) | Sum (s) |
 |---|---|---|---|
-| bunstim: thresholds | 90 | 73 (102 the longest) | 6550 |
-| bunstim: balance | 63 | 14 | 868 |
-| bunstim: balance_low | 60 | 14 | 859 |
-| bunstim: converge_m65, converge_p85, channel, classify | 3 each | 270 to 280 | 3298 |
-| bunstim: model | 3 | 254 | 763 |
-| bunstim: idle | 3 | 112 | 335 |
-| bunstim: dac_high | 23 | 7 | 171 |
-| bunstim: flow | 1 | 132 | 132 |
-| bunstim: dac_low, chain_power, opamp_ac, logic | 8 | 1 to 10 | 40 |
-| bunstim_comparator: comparator_alone | 90 | 7 | 591 |
-| bunstim_comparator: comparator_layout | 2 | 16 | 31 |
-| bunstim_hbridge: hbridge_balance | 3 | 13 | 40 |
-| bunstim_array: array_fs | 3 | 1 | 4 |
+| bunstim: thresholds | 90 | 47 (67 the longest) | 4233 |
+| bunstim: balance | 63 | 22 | 1397 |
+| bunstim: balance_low | 60 | 14 | 851 |
+| bunstim: channel, classify, converge_p85, converge_m65 | 3 each | 275 to 334 | 3572 |
+| bunstim: imm_p85, imm_m65 | 3 each | 422 to 445 | 2602 |
+| bunstim: imm_probe | 9 | 137 | 1232 |
+| bunstim: model | 3 | 442 | 1326 |
+| bunstim: idle | 3 | 145 | 435 |
+| bunstim: dac_high | 23 | 9 | 213 |
+| bunstim: flow | 1 | 160 | 160 |
+| bunstim: dac_low, chain_power, opamp_ac, logic | 8 | 1 to 19 | 66 |
+| bunstim_comparator: comparator_alone | 90 | 6 | 543 |
+| bunstim_comparator: comparator_layout | 2 | 11 | 22 |
+| bunstim_hbridge: hbridge_balance | 3 | 21 | 64 |
+| bunstim_array: array_fs | 3 | 7 | 20 |
 
-The times are taken from the run folders of that CI run (the last file written less the deck's own time), so they are wall times while eight runs shared the cores. The faults rerun converge_p85 and balance at three corners each and the logic bench once. The thresholds bench is now nearly half of the CPU time. Its 20 ns step was kept, because 50 ns moved two thresholds by one bisection step (0.156 mV) against the margin at ff_hot, so it is where the next cut to 30 minutes must come from.
+The times are taken from the run folders of the CI run on 58a1611 (the last file written less the first), so they are wall times while eight runs shared the cores. The faults rerun converge_p85 and balance at three corners each and the logic bench twice. The thresholds bench now bisects each threshold over 10 mV either side in seven windows, at the same 0.156 mV step as before, and gives no figure for a threshold outside that span. At ff_hot its 30 samples gave exactly the figures of the earlier 20 mV span, and it takes an eighth less time. The mode added about 5,200 s of runs (imm_probe, imm_p85, imm_m65 and the model's held-out cycles). Signoff starts a bench's runs in the order of the rows, so the mode's own rows come last, and their three-cycle runs of about 7 minutes form the tail of the channel's rows. The next cut is the mode's converge runs, whose first 162 ticks are the sequencer's short before the probe after a reset.
 
 ## Use
 
@@ -226,7 +271,10 @@ The project needs these tools on the machine:
 | EN | input | high | runs cycles back to back; low finishes the cycle and idles with both shorts closed |
 | CODE[2:0] | input | | stimulation current, code times the unit, taken once a cycle |
 | RANGE | input | 1 high, 0 low | 200 uA or 50 uA unit, taken with CODE |
-| Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action |
+| Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action; after a probe, Q holds the band until the first window |
+| IMM | input | high | read when EN rises: probe the electrode and hold its band for the train |
+| IMCODE[2:0] | output | | code in use, the smaller of CODE and the band's limit for RANGE |
+| IMERR | output | high | the probe read below 0 mV; the train runs at code 000 |
 
 EN must stay low until VHV is inside 4.5 to 5.5 V, because below about 4 V the cathodic phase leaves compliance.
 
@@ -234,14 +282,14 @@ EN must stay low until VHV is inside 4.5 to 5.5 V, because below about 4 V the c
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | the seven leaf cells, hand-written xschem schematics |
+| `xschem/` | the eight leaf cells, hand-written xschem schematics |
 | `layout/` | the Magic scripts that draw bunstim_array, bunstim_hbridge and bunstim_comparator |
 | `spice/` | the subtractor, the sequencer's co-simulation wrapper and the top level |
 | `rtl/` | the sequencer and its wrapper for the Verilator co-simulation |
 | `flow/` | the sequencer's configuration, constraints and per-corner slack script for the stock OpenROAD flow |
-| `model/` | the cycle model and the stimuli of its block runs |
+| `model/` | the cycle model, its bench and the stimuli of its block runs, and the load sweep over simulated chips |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/bunstim.toml`, and the harnesses that they share |
-| `tools/` | the measurement of the whole-channel benches, the model bench, the flow's figures, the datasheet, the plot of `make typ` and the layout picture |
+| `tools/` | the measurement of the whole-channel benches, the flow's figures, the datasheet, the plot of `make typ` and the layout picture |
 | `tests/` | unit tests of the measurement, their cases, the sequencer testbench and the planted faults |
 | `doc/` | the datasheet, the design review table, notes on design failures, the plots and the array's group map |
 | `signoff/` | the sign-off configurations, their locked limits, the crossings configuration and the pending list |

@@ -3,7 +3,7 @@
 
 bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, on SKY130. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a 3-bit current DAC of 200 uA or 50 uA a step. After every pulse the channel measures the voltage left on the electrode, classifies it against seven thresholds from -75 to +75 mV, and removes it by electrode shorting, offset regulation (75 uA for 5 us against the residual's sign) or pulse modulation (80 uA added to one phase of the next pulse). The adjustment currents are quartered in the low range.
 
-Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 15:55 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (verdict PASS), `signoff run signoff/bunstim_hbridge.toml` (verdict PASS), `signoff run signoff/bunstim_comparator.toml` (verdict PASS), on commit 23626ce. In the channel's runs bunstim_array, bunstim_comparator, bunstim_hbridge run extracted (capacitance only), and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
+Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 22:00 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (verdict PASS), `signoff run signoff/bunstim_hbridge.toml` (verdict PASS), `signoff run signoff/bunstim_comparator.toml` (verdict PASS), on commit 58a1611. In the channel's runs bunstim_array, bunstim_comparator, bunstim_hbridge run extracted (capacitance only), and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
 
 ## Pins
 
@@ -20,6 +20,9 @@ Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026
 | CODE[2:0] | input | | stimulation current, code times the unit |
 | RANGE | input | 1 high, 0 low | 200 uA or 50 uA unit |
 | Q[2:0], SPM1, SPM0, SPI | output | | latched code and decoded action |
+| IMM | input | high | measures the electrode before a train that EN starts |
+| IMCODE[2:0] | output | | code in use |
+| IMERR | output | high | the probe read below 0 mV, and the train runs at code 000 |
 
 ## Operating conditions
 
@@ -56,9 +59,9 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 | Charge mismatch, high range, 20 mismatch samples a corner, worst | 0.20 % | balance |
 | Largest charge left after a cycle, three pulses from 0 mV | 12.5 pC | channel |
 | Measurement-chain power while active, tt | 65.7 uW | chain_power |
-| Current between pulses (EN low), worst corner | 0.70 uA | idle |
+| Current between pulses (EN low), worst corner | 0.73 uA | idle |
 | Op-amp phase margin with its load, worst corner | 65.1 degrees | opamp_ac |
-| Model against transistors, residual after one pulse, worst corner | 0.033 mV | model |
+| Model against transistors, residual after one pulse, worst corner | 0.418 mV | model |
 
 Phase current against code, from the model bench's DC runs of the DAC, bridge and array (uA):
 
@@ -78,7 +81,7 @@ Threshold error, mean and three sigma of 30 mismatch samples at each corner, inp
 
 | Threshold (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| -75 | -0.60 +- 1.63 | +4.34 +- 1.38 | -4.76 +- 1.91 |
+| -75 | -0.60 +- 1.63 | +4.34 +- 1.40 | -4.76 +- 1.91 |
 | -50 | -0.41 +- 1.56 | +3.44 +- 1.36 | -3.28 +- 1.87 |
 | -25 | +0.07 +- 1.59 | +2.07 +- 1.35 | -1.40 +- 1.92 |
 | +0 | +0.12 +- 1.43 | +1.32 +- 1.17 | -0.07 +- 1.75 |
@@ -111,14 +114,73 @@ The model, with the parameters of its block runs at tt, runs 400 cycles from +85
 | 1.0 | 1000 | 10.00 | converges | 2 | 0.999 |
 | 1.2 | 1200 | 8.33 | converges | 2 | 0.998 |
 | 1.4 | 1400 | 7.14 | converges | 2 | 0.995 |
-| 1.6 | 1600 | 6.25 | converges | 2 | 0.970 |
+| 1.6 | 1600 | 6.25 | converges | 2 | 0.971 |
 | 1.8 | 1800 | 5.56 | sink out of compliance | - | 0.842 |
-| 2.0 | 2000 | 5.00 | sink out of compliance | - | 0.752 |
+| 2.0 | 2000 | 5.00 | sink out of compliance | - | 0.753 |
 | 2.2 | 2200 | 4.55 | sink out of compliance | - | 0.682 |
 | 2.4 | 2400 | 4.17 | sink out of compliance | - | 0.605 |
 | 2.6 | 2600 | 3.85 | sink out of compliance | - | 0.545 |
 
 ![Convergence over load](datasheet_convergence.png)
+
+## Impedance-measurement mode
+
+With IMM high when EN rises, the channel measures the electrode before the train and picks the code from it. A probe of 20 uA is sourced into STIM for one phase time while RET is held at VSS, so at the end of the probe STIM - RET is 20 uA times R + T / C, the impedance that sets the cathodic phase's compliance. The window's binary search classifies that voltage against the seven thresholds with the probe still flowing, and the band is held for the whole train. Each time CODE and RANGE are sampled, the code in use (IMCODE) is the smaller of CODE and the band's limit. A change of IMM during a train has no effect until EN rises again.
+
+P is 162 after a reset, and 6 when both shorts have already been closed for 160 ticks (after a train, for example). A tick is 500 ns.
+
+| Tick after EN rises | Event |
+|---|---|
+| 2 | both shorts closed, IMCODE 000 |
+| P - 4 to P - 1 | chain on, offset stored |
+| P to P + 22 | probe on (20 uA into STIM), RET short closed, subtractor connected |
+| P + 20, P + 21, P + 22 | the three decisions, with the probe still flowing |
+| P + 23 | band latched onto Q[2:0], IMCODE and IMERR set, probe off |
+| P + 24 to P + 123 | both shorts closed |
+| P + 126 | first cathodic phase of the train |
+
+| Band (Q) | Probe voltage | Z = R + T / C | Code limit, high range | Code limit, low range |
+|---|---|---|---|---|
+| 000 to 011 | below 0 mV | no probe current reached the electrode | 000, IMERR high | 000, IMERR high |
+| 100 | 0 to 25 mV | under 1.25 kOhm | 111 | 111 |
+| 101 | 25 to 50 mV | 1.25 to 2.5 kOhm | 111 | 111 |
+| 110 | 50 to 75 mV | 2.5 to 3.75 kOhm | 100 | 111 |
+| 111 | above 75 mV | above 3.75 kOhm | 011 | 111 |
+
+In bands 110 and 111 offset regulation replaces pulse modulation (10 ticks), and the regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 ticks in band 111, because the adjustment charges are sized for 10 nF and overshoot a smaller capacitor.
+
+Rows of the mode, from imm_probe (probe at 0.2, 1 and 2.6 times the nominal load, high range, CODE 111) and imm_p85 and imm_m65 (2.6 times the load, residual placed by a bench charge pulse after the probe's short, three cycles):
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Band latched by the impedance probe at 0.2 times the nominal load (200 Ohm, 50 nF) | at least 4, at most 4 | 4 |  | tt load=0.2 | met on the schematic |
+| Code in use after the probe at 0.2 times the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=0.2 | met on the schematic |
+| Band latched by the impedance probe at the nominal load (1 kOhm, 10 nF) | at least 5, at most 5 | 5 |  | tt load=1.0 | met on the schematic |
+| Code in use after the probe at the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=1.0 | met on the schematic |
+| Band latched by the impedance probe at 2.6 times the nominal load (2.6 kOhm, 3.85 nF) | at least 7, at most 7 | 7 |  | tt load=2.6 | met on the schematic |
+| Code in use after the probe at 2.6 times the nominal load, high range, CODE 111 | at least 3, at most 3 | 3 |  | tt load=2.6 | met on the schematic |
+| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
+| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
+
+The model, with each corner's parameters from the model bench, simulates 200 chips (threshold offsets drawn from the chain's device areas and the kit's matching coefficients), each from nine starts from -100 to +100 mV over 40 cycles at high range and CODE 111. The table gives how many chips read within 25 mV at every start in windows 21 to 40, with the mode off and on.
+
+| k | tt, off / on | ss_cold, off / on | ff_hot, off / on | Code in use at tt |
+|---|---|---|---|---|
+| 0.2 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |
+| 0.4 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |
+| 0.6 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |
+| 0.8 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |
+| 1.0 | 200 / 200 | 200 / 200 | 200 / 200 | 111 |
+| 1.2 | 200 / 200 | 200 / 200 | 200 / 200 | 100 |
+| 1.4 | 200 / 200 | 200 / 200 | 200 / 200 | 100 |
+| 1.6 | 200 / 200 | 0 / 200 | 200 / 200 | 100 |
+| 1.8 | 0 / 200 | 0 / 200 | 1 / 200 | 011 |
+| 2.0 | 0 / 200 | 0 / 200 | 0 / 200 | 011 |
+| 2.2 | 0 / 200 | 0 / 200 | 0 / 200 | 011 |
+| 2.4 | 0 / 200 | 0 / 200 | 0 / 200 | 011 |
+| 2.6 | 0 / 200 | 0 / 200 | 0 / 200 | 011 |
+
+![Convergence over load, mode off and on](datasheet_imm_convergence.png)
 
 ## Full results table
 
@@ -128,47 +190,55 @@ The model, with the parameters of its block runs at tt, runs 400 cycles from +85
 | High-range droop across the 10 us phase, at 4.5 V, on the extracted array | at most 2 | 0.29476 | % | ff_hot vhv=4.5 | met on the schematic |
 | Low-range full scale at code 111 | at least 332.5, at most 367.5 | 363.05 | uA | ff_hot | met on the schematic |
 | Net charge of one pulse as a share of the phase charge, high range, code 111, under mismatch | at least -1, at most 1 | 0.19992 | % | ss_cold sample 6 | met on the schematic |
-| Threshold error at -75 mV, input-referred, three sigma | at least -8, at most 8 | -2.2348 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -75 mV, input-referred, three sigma | at least -8, at most 8 | -2.2349 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Threshold error at -50 mV, input-referred, three sigma | at least -8, at most 8 | -1.9721 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Threshold error at -25 mV, input-referred, three sigma | at least -8, at most 8 | 1.6582 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Threshold error at 0 mV, input-referred, three sigma | at least -8, at most 8 | 1.5497 | mV | tt, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +25 mV, input-referred, three sigma | at least -8, at most 8 | 1.6978 | mV | tt, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +25 mV, input-referred, three sigma | at least -8, at most 8 | 1.6979 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +50 mV, input-referred, three sigma | at least -8, at most 8 | 2.655 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +75 mV, input-referred, three sigma | at least -8, at most 8 | 2.6773 | mV | tt, 3sigma of 30 samples | met on the schematic |
 | Code latched for a -65 mV residual (001) | at least 1, at most 1 | 1 |  | tt | met on the schematic |
 | Code latched for a -10 mV residual (011) | at least 3, at most 3 | 3 |  | tt | met on the schematic |
 | Code latched for a +35 mV residual (101) | at least 5, at most 5 | 5 |  | tt | met on the schematic |
 | Code latched for a +85 mV residual (111) | at least 7, at most 7 | 7 |  | tt | met on the schematic |
-| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle, at typical | at most 100 | 11.164 | pC | tt | met on the schematic |
-| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle | at most 100 | 12.54 | pC | ss_cold | met on the schematic |
-| Residual after three cycles from +85 mV, high range, code 111, nominal load | at least -25, at most 25 | 1.9371 | mV | ss_cold | met on the schematic |
-| Residual after three cycles from -65 mV, high range, code 111, nominal load | at least -25, at most 25 | -0.94948 | mV | tt | met on the schematic |
+| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle, at typical | at most 100 | 11.174 | pC | tt | met on the schematic |
+| Whole channel, three pulses into 1 kOhm + 10 nF from 0 mV: largest net charge left after a cycle | at most 100 | 12.548 | pC | ss_cold | met on the schematic |
+| Residual after three cycles from +85 mV, high range, code 111, nominal load | at least -25, at most 25 | 1.9379 | mV | ss_cold | met on the schematic |
+| Residual after three cycles from -65 mV, high range, code 111, nominal load | at least -25, at most 25 | -0.94827 | mV | tt | met on the schematic |
 | Measurement-chain power while active | at most 80 | 65.74 | uW | tt | met on the schematic |
 | Subtractor op-amp phase margin with its load | at least 60 | 65.143 | deg | ff_hot | met on the schematic |
-| Model against transistors: residual after one pulse, after the anodic phase and before any balancing action | at most 3 | 0.032928 | mV | ff_hot | met on the schematic |
+| Model against transistors: residual after one pulse, after the anodic phase and before any balancing action | at most 3 | 0.4175 | mV | ss_cold | met on the schematic |
 | Sequencer self-checking bench: failed checks | at most 0 | 0 |  | tt | met |
 | Sequencer outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | met |
-| Routed sequencer: worst setup slack at the slow corner with a 5% derate | at least 0 | 147.86 | ns | tt | met |
-| Routed sequencer: worst hold slack at the fast corner with a 5% derate | at least 0 | 0.2093 | ns | tt | met |
+| Routed sequencer: worst setup slack at the slow corner with a 5% derate | at least 0 | 147.5 | ns | tt | met |
+| Routed sequencer: worst hold slack at the fast corner with a 5% derate | at least 0 | 0.20535 | ns | tt | met |
 | Routed sequencer: violations left after detailed routing | at most 0 | 0 |  | tt | met |
-| Threshold error at -75 mV, three sigma, stretch | at least -5, at most 5 | -2.2348 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at -75 mV, three sigma, stretch | at least -5, at most 5 | -2.2349 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at -50 mV, three sigma, stretch | at least -5, at most 5 | -1.9721 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at -25 mV, three sigma, stretch | at least -5, at most 5 | 1.6582 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at 0 mV, three sigma, stretch | at least -5, at most 5 | 1.5497 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Threshold error at +25 mV, three sigma, stretch | at least -5, at most 5 | 1.6978 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
+| Threshold error at +25 mV, three sigma, stretch | at least -5, at most 5 | 1.6979 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at +50 mV, three sigma, stretch | at least -5, at most 5 | 2.655 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at +75 mV, three sigma, stretch | at least -5, at most 5 | 2.6773 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
-| Current drawn from the 1.8 V and 5 V supplies together between pulses | at most 5 | 0.70047 | uA | ff_hot | met on the schematic (stretch) |
+| Current drawn from the 1.8 V and 5 V supplies together between pulses | at most 5 | 0.72533 | uA | ff_hot | met on the schematic (stretch) |
 | Net charge of one pulse as a share of the phase charge, low range, code 001, under mismatch | at least -1, at most 1 | -0.21872 | % | ff_hot sample 10 | met on the schematic |
 | Net charge of one pulse as a share of the phase charge, high range, code 111, without mismatch | at least -1, at most 1 | 0.1858 | % | ss_cold | met on the schematic |
 | High-range full scale at code 111 and 4.5 V under mismatch | at least 1.33, at most 1.47 | 1.3836 | mA | tt vhv=4.5 sample 5 | met on the schematic |
-| Threshold error at -75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -6.6728 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at -50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.1496 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -6.6729 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at -50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | -5.1497 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
 | Threshold error at -25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 3.4253 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
 | Threshold error at 0 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 2.4851 | mV | ss_cold, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 3.184 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 5.5059 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Threshold error at +75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 6.8307 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Threshold error at +75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 6.8308 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
+| Band latched by the impedance probe at 0.2 times the nominal load (200 Ohm, 50 nF) | at least 4, at most 4 | 4 |  | tt load=0.2 | met on the schematic |
+| Code in use after the probe at 0.2 times the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=0.2 | met on the schematic |
+| Band latched by the impedance probe at the nominal load (1 kOhm, 10 nF) | at least 5, at most 5 | 5 |  | tt load=1.0 | met on the schematic |
+| Code in use after the probe at the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=1.0 | met on the schematic |
+| Band latched by the impedance probe at 2.6 times the nominal load (2.6 kOhm, 3.85 nF) | at least 7, at most 7 | 7 |  | tt load=2.6 | met on the schematic |
+| Code in use after the probe at 2.6 times the nominal load, high range, CODE 111 | at least 3, at most 3 | 3 |  | tt load=2.6 | met on the schematic |
+| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
+| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
 
 ## Layout
 
@@ -178,7 +248,7 @@ Every drawn block is judged alone in its own configuration (DRC, LVS, extraction
 
 ![bunstim_array](bunstim_array.png)
 
-The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run of 2026-12-23 15:56 UTC.
+The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run of 2026-12-23 21:20 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -188,7 +258,7 @@ The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-cen
 
 ![bunstim_hbridge](bunstim_hbridge.png)
 
-The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET halves mirrored about one axis and the shared cascode on the axis. Its configuration ends in PASS in the run of 2026-12-23 15:58 UTC.
+The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET halves mirrored about one axis and the shared cascode on the axis. Its configuration ends in PASS in the run of 2026-12-23 21:19 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -199,7 +269,7 @@ The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET ha
 
 ![bunstim_comparator](bunstim_comparator.png)
 
-The comparator is drawn by layout/bunstim_comparator.tcl with its input pair and loads common-centroid and its two store nodes drawn alike. Its configuration ends in PASS in the run of 2026-12-23 15:58 UTC.
+The comparator is drawn by layout/bunstim_comparator.tcl with its input pair and loads common-centroid and its two store nodes drawn alike. Its configuration ends in PASS in the run of 2026-12-23 21:23 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
