@@ -1,5 +1,5 @@
 * output-stage harness: supplies, reference, line buffers, H-bridge, DAC, array and electrode
-* A deck sets high_range and code, and drives the nodes p_st0 .. p_shr.
+* A deck sets high_range and code, and drives the nodes p_st0 .. p_shr, p_stor and p_stpm.
 
 * SUPPLIES
 VHV vhv 0 {vhv}
@@ -15,8 +15,8 @@ XB_RANGE p_range 0 0 vddd vddd range sky130_fd_sc_hd__buf_2
 XB_ST0 p_st0 0 0 vddd vddd st0 sky130_fd_sc_hd__buf_2
 XB_ST1 p_st1 0 0 vddd vddd st1 sky130_fd_sc_hd__buf_2
 XB_ST2 p_st2 0 0 vddd vddd st2 sky130_fd_sc_hd__buf_2
-XB_STOR 0 0 0 vddd vddd stor sky130_fd_sc_hd__buf_2
-XB_STPM 0 0 0 vddd vddd stpm sky130_fd_sc_hd__buf_2
+XB_STOR p_stor 0 0 vddd vddd stor sky130_fd_sc_hd__buf_2
+XB_STPM p_stpm 0 0 vddd vddd stpm sky130_fd_sc_hd__buf_2
 XB_TOPS p_tops 0 0 vddd vddd tops sky130_fd_sc_hd__buf_2
 XB_TOPR p_topr 0 0 vddd vddd topr sky130_fd_sc_hd__buf_2
 XB_BOTS p_bots 0 0 vddd vddd bots sky130_fd_sc_hd__buf_2

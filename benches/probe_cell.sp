@@ -7,6 +7,8 @@
 VP_ST0 p_st0 0 0
 VP_ST1 p_st1 0 0
 VP_ST2 p_st2 0 0
+VP_STOR p_stor 0 0
+VP_STPM p_stpm 0 0
 VP_TOPS p_tops 0 0
 VP_TOPR p_topr 0 0
 VP_BOTS p_bots 0 0

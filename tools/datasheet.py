@@ -450,6 +450,8 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 |---|---|---|
 | High-range full scale, code 111, VHV 4.5 V, worst corner | {figure('fs_high'):.4f} mA | dac_high, array extracted |
 | Low-range full scale, code 111, worst corner | {figure('fs_low'):.1f} uA | dac_low |
+| Offset-regulation current, high and low range, worst corner | {figure('adjust_or_high'):.1f} and {figure('adjust_or_low'):.2f} uA | dac_adjust |
+| Pulse-modulation current, high and low range, worst corner | {figure('adjust_pm_high'):.1f} and {figure('adjust_pm_low'):.2f} uA | dac_adjust |
 | Charge mismatch, high range, 20 mismatch samples a corner, worst | {figure('charge_mismatch'):.2f} % | balance |
 | Largest charge left after a cycle, three pulses from 0 mV | {figure('channel'):.1f} pC | channel |
 | Measurement-chain power while active, tt | {figure('chain_power'):.1f} uW | chain_power |
