@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LEAVES := $(basename $(notdir $(wildcard xschem/bunstim_*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-ANALOG_BENCHES := dac_high dac_low balance balance_low opamp_ac thresholds chain_power \
+ANALOG_BENCHES := dac_high dac_low dac_adjust balance balance_low opamp_ac thresholds chain_power \
 	classify channel converge_p85 converge_m65 idle
 CORNERS := tt ss_cold ff_hot
 
@@ -125,7 +125,7 @@ datasheet:
 # Each block's shortest bench once at the crossings of the specification's ranges
 CROSSINGS_CONFIG := signoff/crossings/bunstim_crossings.toml
 CROSSINGS := ff_hot_low,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_BENCHES := dac_high dac_low balance opamp_ac chain_power thresholds classify
+CROSSING_BENCHES := dac_high dac_low dac_adjust balance opamp_ac chain_power thresholds classify
 
 crossings: netlist layout
 	set -e; for bench in $(CROSSING_BENCHES); do \
