@@ -84,7 +84,7 @@ At code 111 the sink leaves compliance from about 1.6 times the nominal load (`d
 
 In bands 110 and 111 offset regulation replaces pulse modulation (10 ticks), and the regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 in band 111, because the adjustment charges are sized for 10 nF. With IMM low the sequencer is unchanged: its testbench runs the sequencer before the mode beside the new one and compares every shared output at every clock and reset edge.
 
-bunstim_probe is a 20 uA copy of the array gate G on VDDM. Four array-size units (5 uA each in the high range) or sixteen (1.25 uA each in the low range) feed a 1:1 PMOS mirror of W/L = 8/2 um, whose output is switched into STIM by an nfet_g5v0d10v5, so its drain blocks VHV and its gate is driven from VDDM. The mirror is off while PRB or CHEN is low. The record probe_cell (schematic, one run a corner) gave 20.15 to 20.31 uA into 0 V in the high range and 20.12 to 20.52 uA in the low range, 0.03 uA less at 150 mV, and at most 92 pA of leakage from STIM at 5.5 V (ff_hot), 4 fC a cycle. With the mode off the channel at tt leaves 11.174 pC against 11.164 pC without the probe, the difference being the switch's drain capacitance on STIM.
+bunstim_probe is a 20 uA copy of the array gate G on VDDM. Four array-size units (5 uA each in the high range) or sixteen (1.25 uA each in the low range) feed a 1:1 PMOS mirror of W/L = 8/2 um, whose output is switched into STIM by an nfet_g5v0d10v5, so its drain blocks VHV and its gate is driven from VDDM. The mirror is off while PRB or CHEN is low. The record probe_cell (schematic, one run a corner) gave 20.15 to 20.31 uA into 0 V in the high range and 20.12 to 20.52 uA in the low range, 0.03 uA less at 150 mV, and at most 92 pA of leakage from STIM at 5.5 V (ff_hot), 4 fC a cycle, and the same figures again on the tree of c7a9ef6. With the mode off the channel at tt leaves 11.174 pC against 11.164 pC without the probe, the difference being the switch's drain capacitance on STIM.
 
 | Probe at the load (imm_probe, CI run) | tt | ss_cold | ff_hot | Band and code, every corner | Model at tt: reading, band and code |
 |---|---|---|---|---|---|
@@ -189,30 +189,34 @@ Each is a patch in `tests/faults/` that signoff applies to a copy of the project
 
 ### Crossings and recorded runs
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the corners leave out: ff_hot_low (ff, 70 C, 1.71 V, VHV 4.5 V), ss_cold_passives_low (ss, 0 C, 1.71 V, resistors and capacitors low) and ff_hot_passives_high (ff, 70 C, 1.89 V, resistors and capacitors high). The figures below are from one run of each bench at each crossing on the tree of the earlier CI run of e4d88fa, with only the array extracted, before the output stage and the comparator were drawn, the op-amp's zero-nulling resistor was lengthened and the string was centred. `make crossings` was not run again on the present tree. A trial with doubled preamplifier loads raised chain_power at ss_cold_passives_low to 84.1 uW, over the 80 uW set at typical, and was withdrawn (`doc/notes/threshold-m75-ff-hot.md`).
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges that the corners leave out: ff_hot_low (ff, 70 C, 1.71 V, VHV 4.5 V), ss_cold_passives_low (ss, 0 C, 1.71 V, resistors and capacitors low) and ff_hot_passives_high (ff, 70 C, 1.89 V, resistors and capacitors high). The figures below are from one run of each bench at each crossing on the tree of c7a9ef6, with the three drawn blocks extracted, as `make crossings` runs them (no mismatch drawn).
 
 | Bench | ff_hot_low | ss_cold_passives_low | ff_hot_passives_high |
 |---|---|---|---|
-| dac_high, full scale at 4.5 V | 1.394 mA | 1.394 mA | 1.392 mA |
+| dac_high, full scale at 4.5 V | 1.3945 mA | 1.3937 mA | 1.3925 mA |
 | dac_low, full scale | 355.8 uA | 354.3 uA | 363.1 uA |
-| balance, charge mismatch, no mismatch drawn | 0.23% | 0.20% | 0.19% |
-| opamp_ac, phase margin | 65.1 degrees | 64.0 degrees | 78.1 degrees |
-| chain_power | 64.0 uW | 64.7 uW | 67.2 uW |
-| thresholds, worst of seven, no mismatch drawn | -5.08 mV (+75 mV) | -4.77 mV (+75 mV) | -4.14 mV (-75 mV) |
+| dac_adjust, regulation and modulation, high range | 76.1 and 81.2 uA | 76.1 and 81.2 uA | 76.9 and 82.0 uA |
+| dac_adjust, regulation and modulation, low range | 19.36 and 20.65 uA | 19.27 and 20.55 uA | 19.74 and 21.05 uA |
+| balance, charge mismatch, no mismatch drawn | 0.22% | 0.19% | 0.17% |
+| opamp_ac, phase margin | 65.5 degrees | 64.4 degrees | 80.6 degrees |
+| chain_power | 64.3 uW | 64.9 uW | 67.6 uW |
+| thresholds, worst of seven, no mismatch drawn | -3.20 mV (+75 mV) | -3.20 mV (+75 mV) | +6.02 mV (+75 mV) |
 | classify | 001, 011, 101, 111 | 001, 011, 101, 111 | 001, 011, 101, 111 |
 
-The records below have no row. `make records` makes them at every corner. The first five are from one run each with only the array extracted, at tt unless the row says otherwise, on the earlier tree with the bias enable and the IREF clamp. Of these only reset_hold was run again on the present tree, at tt, after the mode was added. The record probe_cell is given with the mode above. The last three were run on this tree's blocks, one run each, by the commands in their rows.
+At ff_hot_passives_high every threshold reads about 1.6 mV high on top of the string's ratiometric error, which is 3.75 mV at the outer taps at 1.89 V. Thirty mismatch samples there (`signoff sim signoff/crossings/bunstim_crossings.toml thresholds --corner ff_hot_passives_high --samples 30`) give +7.94 mV at three sigma at +75 mV and +6.61 mV at +50 mV. Both are inside the specification's 8 mV and outside the 5 mV stretch, and the margin at +75 mV is 0.06 mV. A trial with doubled preamplifier loads raised chain_power at ss_cold_passives_low to 84.1 uW, over the 80 uW set at typical, and was withdrawn (`doc/notes/threshold-m75-ff-hot.md`).
+
+The records below have no row. `make records` makes them at every corner, and the figures are from one run of each at each corner on the tree of c7a9ef6, with the three drawn blocks extracted.
 
 | Run | Case | Result |
 |---|---|---|
-| reset_hold | RST_N held 80 us from the gap of a 111 pulse, EN low | -9.37 pC left 100 us after the reset at tt, while the shorts discharge 1.4 V (run again on this tree at tt, `signoff sim signoff/bunstim.toml reset_hold --corner tt`; -9.59 pC on the earlier tree) |
-| en_drop | EN low after code 111 from +85 mV | 0.32 pC left 100 us later; the owed pulse modulation is dropped and the shorts close |
-| classify_low | the four residuals in the low range | 001, 011, 101, 111 |
-| vhv_ramp | VHV ramped from 0 to 5 V over 200 us with EN high | runs to its end at every corner and leaves up to 538 mV (tt), 596 mV (ss_cold) and 549 mV (ff_hot), which is why EN must stay low until VHV is in range |
-| vdda_ramp | VHV, VDDM and VDDD up, EN low, VDDA ramped last from 5 to 25 us, then one cycle of code 111 | IREF is highest with VDDA absent: 1.530 V (tt), 1.599 V (ss_cold), 1.447 V (ff_hot). The clamp leaks 28 nA at ff_hot with VDDA up, and the cycle then latches 100 and leaves 8.7 to 9.7 pC |
-| classify_111 | a code 111 pulse in the high range from preset residuals that the window then reads as -65, -10, +35 and +85 mV (`signoff sim`, output stage extracted, schematic comparator, op-amp before its mend) | 001, 011, 101, 111 at every corner; the pulse leaves 2.58, 2.91 and 2.89 mV at tt, ss_cold and ff_hot |
-| subtractor_settle | the 300 mV step of SUB after MEAS for a +75 mV residual, with the electrode's capacitor at 1 uF so its drift is not read as settling | 0.1% in 1.95, 1.97 and 1.77 us at tt, ss_cold and ff_hot (schematics), before the first strobe at 2.75 us |
-| comparator_layout_windows | the drawn comparator minus its schematic in the channel's windows: a store before every decision and the outer threshold read at the third strobe (bunstim_comparator) | -0.12 and +0.55 mV at -75 and +75 mV at tt, -0.20 and +1.02 mV at ff_hot. This is a listed miss against the 0.3 mV of comparator_layout: the schematic comparator's +75 mV threshold moves with the two decisions before it (-0.84 mV at ff_hot), and the drawn one's does not (`doc/notes/comparator-channel-thresholds.md`) |
+| reset_hold | RST_N held 80 us from the gap of a 111 pulse, EN low | -9.37 pC (tt), -9.77 pC (ss_cold) and -9.47 pC (ff_hot) left 100 us after the reset, while the shorts discharge 1.4 V |
+| en_drop | EN low after code 111 from +85 mV | 0.31 to 0.32 pC left 100 us later; the owed pulse modulation is dropped and the shorts close |
+| classify_low | the four residuals in the low range | 001, 011, 101, 111 at every corner |
+| vhv_ramp | VHV ramped from 0 to 5 V over 200 us with EN high | runs to its end at every corner and leaves up to 541 mV (tt), 594 mV (ss_cold) and 550 mV (ff_hot), which is why EN must stay low until VHV is in range |
+| vdda_ramp | VHV, VDDM and VDDD up, EN low, VDDA ramped last from 5 to 25 us, then one cycle of code 111 | IREF is highest with VDDA absent: 1.530 V (tt), 1.599 V (ss_cold), 1.447 V (ff_hot). The clamp leaks 28 nA at ff_hot with VDDA up, and the cycle then latches 100 and leaves 7.6 to 9.0 pC |
+| classify_111 | a code 111 pulse in the high range from preset residuals that the window then reads as -65, -10, +35 and +85 mV | 001, 011, 101, 111 at every corner; the pulse leaves 2.59, 2.91 and 2.89 mV at tt, ss_cold and ff_hot |
+| subtractor_settle | the 300 mV step of SUB after MEAS for a +75 mV residual, with the electrode's capacitor at 1 uF so its drift is not read as settling | 0.1% in 1.95, 1.96 and 1.76 us at tt, ss_cold and ff_hot, before the first strobe at 2.75 us |
+| comparator_layout_windows | the drawn comparator minus its schematic in the channel's windows: a store before every decision and the outer threshold read at the third strobe (bunstim_comparator) | -0.12 and +0.55 mV at -75 and +75 mV at tt, 0.00 and +0.23 mV at ss_cold, -0.20 and +1.02 mV at ff_hot. This is a listed miss against the 0.3 mV of comparator_layout: the schematic comparator's +75 mV threshold moves with the two decisions before it (-0.84 mV at ff_hot), and the drawn one's does not (`doc/notes/comparator-channel-thresholds.md`) |
 
 ### Run times
 
