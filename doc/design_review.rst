@@ -473,9 +473,10 @@ the mode (BP-1 to BP-3) were repaired when the mode was built.
        and 90 comparator samples.
      - moderate
      - The full-scale and balance benches cap their step at 50 ns in place of 2 ns, the
-       top-switch fault reruns one balance run a corner, and no run simulates more than three
-       cycles of pulses. The per-run CPU times and the whole CI's time are in the README.
+       top-switch fault reruns one balance run a corner, the modulation slip is caught by the
+       adjustment currents in one short run a corner, and no run simulates more than three
+       cycles of pulses. The mode's long runs start ahead of the project's mismatch rows. The
+       per-run times and the whole CI's time are in the README.
      - The whole CI run and its run-time table in the README
-     - fixed for the drawn blocks; with the impedance-measurement mode the whole CI took 2,530 s
-       on 58a1611 (2,225 s on 9c5fe8b), over the 40 minutes, and the mode's three-cycle runs
-       are the next cut
+     - fixed within the 40 minutes: with the impedance-measurement mode the whole CI took
+       1,826 s on a29ef7b (2,530 s on 58a1611), just over the 30 minutes aimed at

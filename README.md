@@ -25,7 +25,7 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
 
 ## Results
 
-Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 2530 s) on a clean clone of commit 58a1611 in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents and the code that lays out the datasheet's table of the load sweep, which writes the same datasheet from that run's folders. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
+Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 1826 s) on a clean clone of commit a29ef7b in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
@@ -33,6 +33,8 @@ Three blocks are drawn and extracted, capacitance only: the DAC and sink unit ar
 | High-range full scale under mismatch, 20 samples at tt (own row) | 1.33 to 1.47 mA | 1.3836 to 1.4156 mA | dac_high | met |
 | High-range droop over the phase | under 2% | 0.29% (ff_hot) | dac_high | met |
 | Low-range full scale, code 111 | 332.5 to 367.5 uA | 354.3 to 363.1 uA | dac_low | met |
+| Offset-regulation and pulse-modulation currents, code 000, high range (own rows) | 75 and 80 uA within 10% | 76.1 to 76.9 and 81.2 to 82.0 uA | dac_adjust | met |
+| The same in the low range (own rows) | 18.75 and 20 uA within 10% | 19.27 to 19.74 and 20.55 to 21.05 uA | dac_adjust | met |
 | Charge mismatch, high range, code 111, 20 mismatch samples | within 1% | 0.15 to 0.20% | balance, every corner | met |
 | Charge mismatch, high range, code 111, no mismatch (own row, aimed at by a fault) | within 1% | 0.16 to 0.19% | balance, every corner | met |
 | Charge mismatch, low range, code 001, 20 mismatch samples (own row) | within 1% | -0.22 to -0.14% | balance_low, every corner | met |
@@ -181,7 +183,7 @@ Each is a patch in `tests/faults/` that signoff applies to a copy of the project
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | top_switch_early | the top-switch input stage wired to the phase's bottom-switch control, so the top switch closes a tick ahead of the current | row charge_mismatch_nominal (balance, one run a corner) | 1.38 to 1.77% against 1%. The output stage's layout script has no simple form of this slip, so the fault's copy also drops the bridge's layout key and runs the patched schematic |
-| modulation_on_regulation_line | the pulse-modulation group's steering switch on the offset-regulation line, so modulation adds nothing and regulation steers both groups | row converge_p85 | 91.7 to 92.5 mV over the corners, against 25 mV. In the model bench at tt under the fault (run by hand on an earlier tree) the modulation step moved from -78.9 to 0.0 mV and the regulation step from 38.6 to 79.0 mV |
+| modulation_on_regulation_line | the pulse-modulation group's steering switch on the offset-regulation line, so modulation adds nothing and regulation steers both groups | row adjust_pm_high (dac_adjust, one run a corner) | 0.0035 to 0.0090 uA against 72 to 88 uA, and offset regulation reads 156.9 uA at tt (a patched copy, `signoff sim` at tt). Before this row existed the fault was aimed at converge_p85, which it moved to 91.7 to 92.5 mV. In the model bench at tt under the fault (run by hand on an earlier tree) the modulation step moved from -78.9 to 0.0 mV and the regulation step from 38.6 to 79.0 mV |
 | strobe_on_tap_edge | the comparator strobe flops clocked on swapped edges, so the strobe comes on the edge where the tap moves | row logic_bench | 111857 failed checks, against 0 |
 | imm_limit_slip | band 111's line of the sequencer's code limit at high range repeats band 110's, 100 in place of 011, so a train on 2.6 times the load runs 800 uA out of compliance | row logic_bench (the testbench checks every band at both ranges) | 945 failed checks, against 0 |
 | array_unit_on_wrong_bit | one bit 2 unit strapped to bit 1's drain in the layout script | LVS of bunstim_array | bit 1 has one unit too many (W = 324 against 320) |
@@ -220,27 +222,33 @@ The records below have no row. `make records` makes them at every corner, and th
 
 ### Run times
 
-The whole CI run on 58a1611 (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 2530 s (42.2 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That misses the 40 minutes that we allow, and the 30 that we aim at. The channel's rows took about 34 minutes and its four faults 356 s, and the three drawn blocks' configurations ran beside the channel's. The run before it, on 9c5fe8b, did the same simulations in 2225 s (37.1 minutes) but failed, because two faults were not caught (`doc/notes/testbench-exit-code.md`). Every run of the second was 10 to 30% slower than the same run in the first, so the machine's own load varies by that much.
+The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 1826 s (30.4 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That is inside the 40 minutes that we allow and just over the 30 that we aim at. The channel's rows took 1752 s and its four faults 31 s, and the three drawn blocks' configurations ran beside the channel's. The run before it, on 58a1611, took 2530 s, of which 356 s were the faults.
 
 | Configuration and bench | Runs | Wall time of one run under the full load (s) | Sum (s) |
 |---|---|---|---|
-| bunstim: thresholds | 90 | 47 (67 the longest) | 4233 |
-| bunstim: balance | 63 | 22 | 1397 |
-| bunstim: balance_low | 60 | 14 | 851 |
-| bunstim: channel, classify, converge_p85, converge_m65 | 3 each | 275 to 334 | 3572 |
-| bunstim: imm_p85, imm_m65 | 3 each | 422 to 445 | 2602 |
-| bunstim: imm_probe | 9 | 137 | 1232 |
-| bunstim: model | 3 | 442 | 1326 |
-| bunstim: idle | 3 | 145 | 435 |
-| bunstim: dac_high | 23 | 9 | 213 |
-| bunstim: flow | 1 | 160 | 160 |
-| bunstim: dac_low, chain_power, opamp_ac, logic | 8 | 1 to 19 | 66 |
-| bunstim_comparator: comparator_alone | 90 | 6 | 543 |
-| bunstim_comparator: comparator_layout | 2 | 11 | 22 |
-| bunstim_hbridge: hbridge_balance | 3 | 21 | 64 |
-| bunstim_array: array_fs | 3 | 7 | 20 |
+| bunstim: thresholds | 90 | 42 (63 the longest) | 3776 |
+| bunstim: imm_p85, imm_m65 | 3 each | 404 to 434 | 2500 |
+| bunstim: channel, classify, converge_p85, converge_m65 | 3 each | 242 to 273 | 3158 |
+| bunstim: model | 3 | 344 | 1032 |
+| bunstim: imm_probe | 9 | 115 | 1033 |
+| bunstim: balance | 63 | 15 | 938 |
+| bunstim: balance_low | 60 | 11 | 641 |
+| bunstim: idle | 3 | 110 | 331 |
+| bunstim: dac_high | 23 | 7 | 154 |
+| bunstim: flow | 1 | 146 | 146 |
+| bunstim: dac_adjust | 3 | 17 | 51 |
+| bunstim: dac_low, chain_power, opamp_ac, logic | 8 | 1 to 17 | 57 |
+| bunstim_comparator: comparator_alone | 90 | 5 | 417 |
+| bunstim_comparator: comparator_layout | 2 | 9 | 18 |
+| bunstim_hbridge: hbridge_balance | 3 | 18 | 53 |
+| bunstim_array: array_fs | 3 | 6 | 17 |
 
-The times are taken from the run folders of the CI run on 58a1611 (the last file written less the first), so they are wall times while eight runs shared the cores. The faults rerun converge_p85 and balance at three corners each and the logic bench twice. The thresholds bench now bisects each threshold over 10 mV either side in seven windows, at the same 0.156 mV step as before, and gives no figure for a threshold outside that span. At ff_hot its 30 samples gave exactly the figures of the earlier 20 mV span, and it takes an eighth less time. The mode added about 5,200 s of runs (imm_probe, imm_p85, imm_m65 and the model's held-out cycles). Signoff starts a bench's runs in the order of the rows, so the mode's own rows come last, and their three-cycle runs of about 7 minutes form the tail of the channel's rows. The next cut is the mode's converge runs, whose first 162 ticks are the sequencer's short before the probe after a reset.
+The times are taken from the run folders of that CI run (the last file written less the first), so they are wall times while eight runs shared the cores. Alone, a channel run at tt takes 124 s and an imm_p85 run 198 s (the decks of the run on 58a1611, rerun with nothing else running), so the shared cores slow each run about twofold. The run on a29ef7b was 704 s shorter than the one on 58a1611:
+- The modulation slip is aimed at the adjustment currents (dac_adjust, 17 s a run) in place of converge_p85, whose three reruns made the faults last 356 s. The faults now take 31 s.
+- Signoff starts a bench's runs in the order of the rows, locked rows first. The mode's rows now come ahead of the project's mismatch rows, so their 7-minute runs start at 830 s and end by 1340 s, and the threshold samples fill the cores to the end. Scheduled on eight cores in the new order, the run times of 58a1611 end 76 s sooner.
+- The rest is the machine's own load: the runs' times add up to 13,814 s against 16,087 s in the run on 58a1611.
+
+Every run feeds a locked or project row. A channel run of 137 us takes 17,300 time points on 5,722 equations, and two thirds of its time goes into loading the transistor models (ngspice's rusage, one run alone). ngspice's device bypass cut one thresholds run by a fifth but moved its thresholds by 0.5 to 0.9 mV, and was not used.
 
 ## Use
 

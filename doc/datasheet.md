@@ -3,7 +3,7 @@
 
 bunstim is a biphasic current stimulator channel with hybrid charge balancing for an implantable facial-nerve stimulator, on SKY130. An H-bridge on 4.5 to 5.5 V drives the working electrode (STIM) against the return electrode (RET) with a 3-bit current DAC of 200 uA or 50 uA a step. After every pulse the channel measures the voltage left on the electrode, classifies it against seven thresholds from -75 to +75 mV, and removes it by electrode shorting, offset regulation (75 uA for 5 us against the residual's sign) or pulse modulation (80 uA added to one phase of the next pulse). The adjustment currents are quartered in the low range.
 
-Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 22:00 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (verdict PASS), `signoff run signoff/bunstim_hbridge.toml` (verdict PASS), `signoff run signoff/bunstim_comparator.toml` (verdict PASS), on commit 58a1611. In the channel's runs bunstim_array, bunstim_comparator, bunstim_hbridge run extracted (capacitance only), and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
+Every figure below comes from `signoff run signoff/bunstim.toml` (report of 2026-12-23 23:54 UTC, verdict PASS) and `signoff run signoff/bunstim_array.toml` (verdict PASS), `signoff run signoff/bunstim_hbridge.toml` (verdict PASS), `signoff run signoff/bunstim_comparator.toml` (verdict PASS), on commit a29ef7b. In the channel's runs bunstim_array, bunstim_comparator, bunstim_hbridge run extracted (capacitance only), and every other block is simulated from its schematic with junction areas and estimated wire loads. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V, passives high) and ff_hot (70 C, 1.89 V, VHV 5.5 V, passives low).
 
 ## Pins
 
@@ -56,6 +56,8 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 |---|---|---|
 | High-range full scale, code 111, VHV 4.5 V, worst corner | 1.3924 mA | dac_high, array extracted |
 | Low-range full scale, code 111, worst corner | 363.0 uA | dac_low |
+| Offset-regulation current, high and low range, worst corner | 76.9 and 19.74 uA | dac_adjust |
+| Pulse-modulation current, high and low range, worst corner | 82.0 and 21.05 uA | dac_adjust |
 | Charge mismatch, high range, 20 mismatch samples a corner, worst | 0.20 % | balance |
 | Largest charge left after a cycle, three pulses from 0 mV | 12.5 pC | channel |
 | Measurement-chain power while active, tt | 65.7 uW | chain_power |
@@ -153,14 +155,14 @@ Rows of the mode, from imm_probe (probe at 0.2, 1 and 2.6 times the nominal load
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
+| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
+| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
 | Band latched by the impedance probe at 0.2 times the nominal load (200 Ohm, 50 nF) | at least 4, at most 4 | 4 |  | tt load=0.2 | met on the schematic |
 | Code in use after the probe at 0.2 times the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=0.2 | met on the schematic |
 | Band latched by the impedance probe at the nominal load (1 kOhm, 10 nF) | at least 5, at most 5 | 5 |  | tt load=1.0 | met on the schematic |
 | Code in use after the probe at the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=1.0 | met on the schematic |
 | Band latched by the impedance probe at 2.6 times the nominal load (2.6 kOhm, 3.85 nF) | at least 7, at most 7 | 7 |  | tt load=2.6 | met on the schematic |
 | Code in use after the probe at 2.6 times the nominal load, high range, CODE 111 | at least 3, at most 3 | 3 |  | tt load=2.6 | met on the schematic |
-| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
-| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
 
 The model, with each corner's parameters from the model bench, simulates 200 chips (threshold offsets drawn from the chain's device areas and the kit's matching coefficients), each from nine starts from -100 to +100 mV over 40 cycles at high range and CODE 111. The table gives how many chips read within 25 mV at every start in windows 21 to 40, with the mode off and on.
 
@@ -221,6 +223,18 @@ The model, with each corner's parameters from the model bench, simulates 200 chi
 | Threshold error at +50 mV, three sigma, stretch | at least -5, at most 5 | 2.655 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Threshold error at +75 mV, three sigma, stretch | at least -5, at most 5 | 2.6773 | mV | tt, 3sigma of 30 samples | met on the schematic (stretch) |
 | Current drawn from the 1.8 V and 5 V supplies together between pulses | at most 5 | 0.72533 | uA | ff_hot | met on the schematic (stretch) |
+| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
+| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
+| Band latched by the impedance probe at 0.2 times the nominal load (200 Ohm, 50 nF) | at least 4, at most 4 | 4 |  | tt load=0.2 | met on the schematic |
+| Code in use after the probe at 0.2 times the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=0.2 | met on the schematic |
+| Band latched by the impedance probe at the nominal load (1 kOhm, 10 nF) | at least 5, at most 5 | 5 |  | tt load=1.0 | met on the schematic |
+| Code in use after the probe at the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=1.0 | met on the schematic |
+| Band latched by the impedance probe at 2.6 times the nominal load (2.6 kOhm, 3.85 nF) | at least 7, at most 7 | 7 |  | tt load=2.6 | met on the schematic |
+| Code in use after the probe at 2.6 times the nominal load, high range, CODE 111 | at least 3, at most 3 | 3 |  | tt load=2.6 | met on the schematic |
+| Offset-regulation current, high range, 75 uA nominal | at least 67.5, at most 82.5 | 76.876 | uA | ff_hot | met on the schematic |
+| Pulse-modulation current, high range, 80 uA nominal | at least 72, at most 88 | 81.982 | uA | ff_hot | met on the schematic |
+| Offset-regulation current, low range, 18.75 uA nominal | at least 16.875, at most 20.625 | 19.738 | uA | ff_hot | met on the schematic |
+| Pulse-modulation current, low range, 20 uA nominal | at least 18, at most 22 | 21.047 | uA | ff_hot | met on the schematic |
 | Net charge of one pulse as a share of the phase charge, low range, code 001, under mismatch | at least -1, at most 1 | -0.21872 | % | ff_hot sample 10 | met on the schematic |
 | Net charge of one pulse as a share of the phase charge, high range, code 111, without mismatch | at least -1, at most 1 | 0.1858 | % | ss_cold | met on the schematic |
 | High-range full scale at code 111 and 4.5 V under mismatch | at least 1.33, at most 1.47 | 1.3836 | mA | tt vhv=4.5 sample 5 | met on the schematic |
@@ -231,14 +245,6 @@ The model, with each corner's parameters from the model bench, simulates 200 chi
 | Threshold error at +25 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 3.184 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +50 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 5.5059 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
 | Threshold error at +75 mV, input-referred, three sigma, at the extreme corners | at least -8, at most 8 | 6.8308 | mV | ff_hot, 3sigma of 30 samples | met on the schematic |
-| Band latched by the impedance probe at 0.2 times the nominal load (200 Ohm, 50 nF) | at least 4, at most 4 | 4 |  | tt load=0.2 | met on the schematic |
-| Code in use after the probe at 0.2 times the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=0.2 | met on the schematic |
-| Band latched by the impedance probe at the nominal load (1 kOhm, 10 nF) | at least 5, at most 5 | 5 |  | tt load=1.0 | met on the schematic |
-| Code in use after the probe at the nominal load, high range, CODE 111 | at least 7, at most 7 | 7 |  | tt load=1.0 | met on the schematic |
-| Band latched by the impedance probe at 2.6 times the nominal load (2.6 kOhm, 3.85 nF) | at least 7, at most 7 | 7 |  | tt load=2.6 | met on the schematic |
-| Code in use after the probe at 2.6 times the nominal load, high range, CODE 111 | at least 3, at most 3 | 3 |  | tt load=2.6 | met on the schematic |
-| Residual after three cycles from +85 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.95474 | mV | ff_hot | met on the schematic |
-| Residual after three cycles from -65 mV placed after the probe, 2.6 times the nominal load, mode on | at least -25, at most 25 | 0.36705 | mV | ff_hot | met on the schematic |
 
 ## Layout
 
@@ -248,7 +254,7 @@ Every drawn block is judged alone in its own configuration (DRC, LVS, extraction
 
 ![bunstim_array](bunstim_array.png)
 
-The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run of 2026-12-23 21:20 UTC.
+The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-centroid array of 441 units with a ring of dummies. Its configuration ends in PASS in the run of 2026-12-23 23:25 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -258,7 +264,7 @@ The DAC and sink unit array is drawn by layout/bunstim_array.tcl as a common-cen
 
 ![bunstim_hbridge](bunstim_hbridge.png)
 
-The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET halves mirrored about one axis and the shared cascode on the axis. Its configuration ends in PASS in the run of 2026-12-23 21:19 UTC.
+The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET halves mirrored about one axis and the shared cascode on the axis. Its configuration ends in PASS in the run of 2026-12-23 23:25 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -269,7 +275,7 @@ The output stage is drawn by layout/bunstim_hbridge.tcl with its STIM and RET ha
 
 ![bunstim_comparator](bunstim_comparator.png)
 
-The comparator is drawn by layout/bunstim_comparator.tcl with its input pair and loads common-centroid and its two store nodes drawn alike. Its configuration ends in PASS in the run of 2026-12-23 21:23 UTC.
+The comparator is drawn by layout/bunstim_comparator.tcl with its input pair and loads common-centroid and its two store nodes drawn alike. Its configuration ends in PASS in the run of 2026-12-23 23:28 UTC.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
