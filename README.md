@@ -86,7 +86,7 @@ At code 111 the sink leaves compliance from about 1.6 times the nominal load (`d
 
 In bands 110 and 111 offset regulation replaces pulse modulation (10 ticks), and the regulations of codes 001, 010, 101 and 110 last 6 ticks in band 110 and 4 in band 111, because the adjustment charges are sized for 10 nF. With IMM low the sequencer is unchanged: its testbench runs the sequencer before the mode beside the new one and compares every shared output at every clock and reset edge.
 
-bunstim_probe is a 20 uA copy of the array gate G on VDDM. Four array-size units (5 uA each in the high range) or sixteen (1.25 uA each in the low range) feed a 1:1 PMOS mirror of W/L = 8/2 um, whose output is switched into STIM by an nfet_g5v0d10v5, so its drain blocks VHV and its gate is driven from VDDM. The mirror is off while PRB or CHEN is low. The record probe_cell (schematic, one run a corner) gave 20.15 to 20.31 uA into 0 V in the high range and 20.12 to 20.52 uA in the low range, 0.03 uA less at 150 mV, and at most 92 pA of leakage from STIM at 5.5 V (ff_hot), 4 fC a cycle, and the same figures again on the tree of c7a9ef6. With the mode off the channel at tt leaves 11.174 pC against 11.164 pC without the probe, the difference being the switch's drain capacitance on STIM.
+bunstim_probe is a 20 uA copy of the array gate G on VDDM. Four array-size units (5 uA each in the high range) or sixteen (1.25 uA each in the low range) feed a 1:1 PMOS mirror of W/L = 8/2 um, whose output is switched into STIM by an nfet_g5v0d10v5, so its drain blocks VHV and its gate is driven from VDDM. The mirror is off while PRB or CHEN is low. The record probe_cell (schematic, one run a corner) gave 20.15 to 20.31 uA into 0 V in the high range and 20.12 to 20.52 uA in the low range, 0.03 uA less at 150 mV, and at most 92 pA of leakage from STIM at 5.5 V (ff_hot), 4 fC a cycle, and the same figures again on the tree of c7a9ef6. With the mode off the channel at tt leaves 11.174 pC against 11.164 pC without the probe, the difference being the switch's drain capacitance on STIM. The probe adds sixteen unit gates to G. With bunstim_probe added to the tt deck of dac_high from the CI run of a29ef7b (run by hand with the kit's spinit), full scale stays at 1.39237 mA and the droop moves from 0.29006 to 0.29013%.
 
 | Probe at the load (imm_probe, CI run) | tt | ss_cold | ff_hot | Band and code, every corner | Model at tt: reading, band and code |
 |---|---|---|---|---|---|
@@ -243,12 +243,12 @@ The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `s
 | bunstim_hbridge: hbridge_balance | 3 | 18 | 53 |
 | bunstim_array: array_fs | 3 | 6 | 17 |
 
-The times are taken from the run folders of that CI run (the last file written less the first), so they are wall times while eight runs shared the cores. Alone, a channel run at tt takes 124 s and an imm_p85 run 198 s (the decks of the run on 58a1611, rerun with nothing else running), so the shared cores slow each run about twofold. The run on a29ef7b was 704 s shorter than the one on 58a1611:
+The times are taken from the run folders of that CI run (the last file written less the first), so they are wall times while eight runs shared the cores. Alone, a channel run at tt takes 124 s and an imm_p85 run 198 s (the decks of the run on 58a1611, rerun by hand without the kit's spinit while nothing else ran), so the shared cores slow each run about twofold. The run on a29ef7b was 704 s shorter than the one on 58a1611:
 - The modulation slip is aimed at the adjustment currents (dac_adjust, 17 s a run) in place of converge_p85, whose three reruns made the faults last 356 s. The faults now take 31 s.
 - Signoff starts a bench's runs in the order of the rows, locked rows first. The mode's rows now come ahead of the project's mismatch rows, so their 7-minute runs start at 830 s and end by 1340 s, and the threshold samples fill the cores to the end. Scheduled on eight cores in the new order, the run times of 58a1611 end 76 s sooner.
 - The rest is the machine's own load: the runs' times add up to 13,814 s against 16,087 s in the run on 58a1611.
 
-Every run feeds a locked or project row. A channel run of 137 us takes 17,300 time points on 5,722 equations, and two thirds of its time goes into loading the transistor models (ngspice's rusage, one run alone). ngspice's device bypass cut one thresholds run by a fifth but moved its thresholds by 0.5 to 0.9 mV, and was not used.
+Every run feeds a locked or project row. A channel run of 137 us takes 17,300 time points on 5,722 equations, and two thirds of its time goes into loading the transistor models (ngspice's rusage, one run alone). ngspice's device bypass cut one thresholds run by a fifth but moved its thresholds by 0.5 to 0.9 mV (one sample at tt, both runs without the kit's spinit), and was not used.
 
 ## Use
 
