@@ -21,7 +21,6 @@ VP_SHR p_shr 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 .save v(stim) v(e)
 
 .control
-* The PWL edges are breakpoints, so a 50 ns cap on the step keeps the 2 ns figures.
 tran 50n 26u
 let vr = v(e) - v(stim)
 meas tran v_or avg vr from=3u to=11.5u
