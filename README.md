@@ -222,7 +222,7 @@ The records below have no row. `make records` makes them at every corner, and th
 
 ### Run times
 
-The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 1826 s (30.4 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That is inside the 40 minutes that we allow and just over the 30 that we aim at. The channel's rows took 1752 s and its four faults 31 s, and the three drawn blocks' configurations ran beside the channel's. The run before it, on 58a1611, took 2530 s, of which 356 s were the faults.
+The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 1826 s (30.4 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That is inside the 40 minutes that we allow and just over the 30 that we aim at. The channel's rows took 1752 s and its four faults 31 s, and the three drawn blocks' configurations ran beside the channel's. A second run on 9851baf, which changes only documents and one comment of the adjustment bench, took 1838 s with the same rows table and four SIGNOFF PASS. The run before them, on 58a1611, took 2530 s, of which 356 s were the faults.
 
 | Configuration and bench | Runs | Wall time of one run under the full load (s) | Sum (s) |
 |---|---|---|---|
