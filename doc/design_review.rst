@@ -387,6 +387,13 @@ impedance-measurement mode.
        that the configuration's layout keys name before its first signoff command. The test
        fails when make or git is missing.
      - fixed
+   * - SD-7
+     - The pin tables gave STIM and RET -0.1 V to VHV, and the idle figure was called the
+       current between pulses, though it holds with EN low after a train.
+     - minor
+     - Both cells state what the runs show.
+     - The datasheet's generator
+     - documented
    * - Minor
      - The note on the cascode-gate bias enable said that ``dac_high`` sees VCG wake up, but it
        averages from 3 to 11.5 us, 1 us after the steering edge.

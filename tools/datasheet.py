@@ -259,7 +259,7 @@ PINS = """| Pin | Direction | Level | Function |
 | VHV | supply | 4.5 to 5.5 V | output stage |
 | VDDA, VDDM, VDDD | supply | 1.8 V, 5% | DAC and drivers, measurement chain, logic |
 | VSS | ground | 0 | common ground and electrode short |
-| STIM, RET | analog | -0.1 V to VHV | working and return electrodes |
+| STIM, RET | analog | VSS to VHV between edges; at each anodic edge STIM falls below VSS for a few ns, forward-biasing the NMOS drains on it, and RET rises above VHV; after a short opens, a pin can stay below VSS for up to tens of microseconds | working and return electrodes |
 | IREF | input | 50 uA into the pin | DAC reference |
 | CLK | input | 2 MHz | sequencer clock |
 | RST_N | input | low active | asynchronous reset, synchronised release |
@@ -455,7 +455,7 @@ One cycle is 90 clock cycles (45 us at 2 MHz). Every event falls on a clock edge
 | Charge mismatch, high range, 20 mismatch samples a corner, worst | {figure('charge_mismatch'):.2f} % | balance |
 | Largest charge left after a cycle, three pulses from 0 mV | {figure('channel'):.1f} pC | channel |
 | Measurement-chain power while active, tt | {figure('chain_power'):.1f} uW | chain_power |
-| Current between pulses (EN low), worst corner | {figure('idle_current'):.2f} uA | idle |
+| Current with EN low after a train, worst corner | {figure('idle_current'):.2f} uA | idle |
 | Op-amp phase margin with its load, worst corner | {figure('opamp_pm'):.1f} degrees | opamp_ac |
 | Model against transistors, residual after one pulse, worst corner | {agree:.3f} mV | model |
 

@@ -25,7 +25,7 @@ bunstim is a biphasic current stimulator channel with hybrid charge balancing fo
 
 ## Results
 
-Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 1826 s) on a clean clone of commit a29ef7b in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
+Three blocks are drawn and extracted, capacitance only: the DAC and sink unit array (bunstim_array), the output stage (bunstim_hbridge) and the comparator (bunstim_comparator). Every channel row runs on their extractions, and the other blocks are simulated from their schematics with junction areas and estimated wire loads. Unless a row says otherwise a figure is the worst over tt, ss_cold and ff_hot in one whole CI run (`.ci/run`, exit 0 in 1826 s) on a clean clone of commit a29ef7b in a folder whose path has capitals, read from `build/signoff/NAME/spec/table.md`. All four configurations ended in SIGNOFF PASS in that run, and the pending list was empty. The datasheet (`doc/datasheet.md`) is written by `make datasheet` from the same run. Later commits change only documents and comments. The corners are tt (27 C, 1.8 V, VHV 5 V), ss_cold (0 C, 1.71 V, VHV 4.5 V) and ff_hot (70 C, 1.89 V, VHV 5.5 V).
 
 | Row | Limit | Result | Where | State |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Three blocks are drawn and extracted, capacitance only: the DAC and sink unit ar
 | Measurement-chain power while active, tt | 80 uW | 65.7 uW | chain_power | met |
 | Op-amp phase margin with its load, measure and store states | 60 degrees | 65.1 degrees (ff_hot, store state) | opamp_ac | met |
 | Model against transistors, worst of three whole-channel cycles outside the fit, residual read at the latch | 3 mV | 0.309 to 0.418 mV (0.418 at ss_cold, code 111 at 1.4 times the load) | model | met |
-| Current between pulses (stretch) | 5 uA | 0.0011 to 0.73 uA (0.73 at ff_hot) | idle | met, gates nothing |
+| Current with EN low after a train (stretch) | 5 uA | 0.0011 to 0.73 uA (0.73 at ff_hot) | idle | met, gates nothing |
 | Sequencer testbench failures and unknowns after reset | 0 | 0 and 0 | logic | met |
 | Routed sequencer: setup slack (slow), hold slack (fast), routing violations | 0, 0, 0 | 147.50 ns, 0.205 ns, 0 | flow | met |
 | Band and code in use after the probe at 0.2, 1 and 2.6 times the nominal load, high range, CODE 111 (own rows, exact) | 100 and 111, 101 and 111, 111 and 011 | the same at every corner | imm_probe | met |
@@ -276,7 +276,7 @@ The project needs these tools on the machine:
 | VHV | supply | 4.5 to 5.5 V | output stage |
 | VDDA, VDDM, VDDD | supply | 1.8 V, 5% | DAC and drivers, measurement chain, logic |
 | VSS | ground | 0 | common ground and electrode short |
-| STIM, RET | analog | -0.1 V to VHV | working and return electrodes |
+| STIM, RET | analog | VSS to VHV between edges; at each anodic edge STIM falls below VSS for a few ns, forward-biasing the NMOS drains on it, and RET rises above VHV; after a short opens, a pin can stay below VSS for up to tens of microseconds | working and return electrodes |
 | IREF | input | 50 uA into the pin | DAC reference |
 | CLK | input | 2 MHz | sequencer clock |
 | RST_N | input | low active | asynchronous reset, synchronised release; hold 160 ticks (80 us) to discharge the electrode |
