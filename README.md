@@ -222,7 +222,7 @@ The records below have no row. `make records` makes them at every corner, and th
 
 ### Run times
 
-The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 1826 s (30.4 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That is inside the 40 minutes that we allow and just over the 30 that we aim at. The channel's rows took 1752 s and its four faults 31 s, and the three drawn blocks' configurations ran beside the channel's. A second run on 9851baf, which changes only documents and one comment of the adjustment bench, took 1838 s with the same rows table and four SIGNOFF PASS. The run before them, on 58a1611, took 2530 s, of which 356 s were the faults.
+The whole CI run on a29ef7b (build, layouts, unit tests, sequencer testbench, `signoff run` on the four configurations and the datasheet) took 1826 s (30.4 minutes) on 8 cores, on a clean clone in a folder whose path has capitals. That is inside the 40 minutes that we allow and just over the 30 that we aim at. The channel's rows took 1752 s and its four faults 31 s, and the three drawn blocks' configurations ran beside the channel's. A second run on 9851baf, which changes only documents and one comment of the adjustment bench, took 1838 s with the same rows table and four SIGNOFF PASS. A third run on d4a6638, which changes the pin tables' level of STIM and RET, the names of the idle rows and the idle bench's title line, exited 0 with four SIGNOFF PASS, an empty pending list and a datasheet whose figures are those of a29ef7b's run, but took 6475 s: the machine ran every simulation about 2.5 times slower that day (imm_p85 at tt 1081 s against 404 to 434 s), so that run says nothing of the 30 minutes. The run before them, on 58a1611, took 2530 s, of which 356 s were the faults.
 
 | Configuration and bench | Runs | Wall time of one run under the full load (s) | Sum (s) |
 |---|---|---|---|
