@@ -1,4 +1,4 @@
-* bunstim idle: one cycle, then EN low; supply current with EN low after the train
+* bunstim idle: one cycle, then EN low; supply current after the train
 .param code=7 high_range=1 residual=0 en_off=12.25u
 .include $ROOT/spice/bunstim.spice
 .include $ROOT/benches/channel_harness.spice

@@ -392,7 +392,7 @@ impedance-measurement mode.
        current between pulses, though it holds with EN low after a train.
      - minor
      - Both cells state what the runs show.
-     - The datasheet's generator
+     - The pin tables and idle rows of the datasheet and the README
      - documented
    * - Minor
      - The note on the cascode-gate bias enable said that ``dac_high`` sees VCG wake up, but it
